@@ -3,12 +3,13 @@
 # Build, test and sign-off entry points
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS   := bias ccii mirror_bank resistor_bank
-DEMO    := build/demo
+PYTHON   ?= python3
+KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS    := bias ccii mirror_bank resistor_bank
+DEMO     := build/demo
 
-.PHONY: all check cases demo signoff clean
+.PHONY: all check cases rules layout crossings demo signoff clean
 
 all: check
 
@@ -16,11 +17,34 @@ all: check
 # Tests
 # ----------------------------------------------------------------------
 
-check: cases
+check: cases rules
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 cases:
 	$(PYTHON) tests/run_cases.py
+
+rules:
+	$(KLAYOUT) tests/run_rules.py
+
+# ----------------------------------------------------------------------
+# Layout of the mirror bank
+# ----------------------------------------------------------------------
+
+layout: build/gds/mirror_bank.gds
+
+build/gds/mirror_bank.gds: layout/mirror_bank.py layout/rules.py netlist/mirror_bank.spice
+	mkdir -p build/gds
+	$(KLAYOUT) layout/mirror_bank.py $@
+
+doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
+	$(KLAYOUT) scripts/plot_layout.py $< $@
+
+# ----------------------------------------------------------------------
+# Corner crossings and block benches, outside CI
+# ----------------------------------------------------------------------
+
+crossings:
+	scripts/crossings.sh
 
 # ----------------------------------------------------------------------
 # Demo: the rectify bench at typical, 100 mV peak

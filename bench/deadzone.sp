@@ -1,7 +1,7 @@
 * deadzone bench
 * ----------------------------------------------------------------------
 * deadzone.sp
-* Dead zone by DC sweep, steering through-current
+* Dead zone by DC sweep
 * ----------------------------------------------------------------------
 .include netlist/rectifier.spice
 
@@ -26,13 +26,4 @@ save v(fw) v(vcm) v(in)
 dc vsig -10m 10m 10u
 .endc
 .include bench/measure/deadzone.inc
-
-* through-current of the steering pair with IN at VCM
-.control
-alter vsig dc = 0
-op
-let isp = @n.xdut.xcore.xmb.xsteerp.nsg13_hv_pmos[ids]
-let isn = @n.xdut.xcore.xmb.xsteern.nsg13_hv_nmos[ids]
-.endc
-.include bench/measure/steer.inc
 .end

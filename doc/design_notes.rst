@@ -8,11 +8,17 @@ Rectifier: design failures
 ==========================
 
 Each note gives a failure seen in simulation of the schematic, its cause and
-the fix now in the netlist or bench. The block notes come from block
-testbenches, kept outside the project, that fed each cell from an ideal
-stand-in for the bias lines or, for the bias cell, loaded its lines with the
-gates of the consumers. The other notes come from the benches of
-``signoff/rectifier.toml``. Every figure is from the schematic.
+the fix now in the netlist or bench. The bias cell and conveyor figures come
+from two block testbenches, ``bench/bias_lines.sp`` (bias bench) and
+``bench/ccii_block.sp`` (ccii bench). Both run the whole macro, so the bias
+lines carry the gates of their real consumers and the conveyor is fed from
+the real bias cell. They are listed in ``bench/crossings.toml``, which CI
+does not run, and each of their figures was made with
+``signoff sim bench/crossings.toml BENCH --corner CORNER``. The mirror bank
+notes come from a block testbench, kept outside the project, that fed the
+cell from an ideal stand-in for the bias lines. The other notes come from
+the benches of ``signoff/rectifier.toml``. Every figure is from the
+schematic.
 
 1. Bias cell
 ============

@@ -15,8 +15,8 @@ xmt     tail  nb    VSS   VSS  sg13_hv_nmos  w=40u l=4u ng=10         as=8.8p ad
 * input pair
 * The pair cascodes take their gate from the mirror gate MG, one PMOS drop below VDD,
 * so the pair drains stay level without a separate bias line.
-xm1     s1    Y     tail  VSS  sg13_hv_nmos  w=60u l=2u ng=6          as=14.4p ad=11.4p ps=82.88u pd=62.28u                ; 120 um2 for 0.9 mV pair sigma
-xm2     s2    FB    tail  VSS  sg13_hv_nmos  w=60u l=2u ng=6          as=14.4p ad=11.4p ps=82.88u pd=62.28u                ; matches xm1
+xm1     s1    Y     tail  VSS  sg13_hv_nmos  w=120u l=2u ng=12        as=25.8p ad=22.8p ps=145.16u pd=124.56u              ; 240 um2 for 0.64 mV pair sigma
+xm2     s2    FB    tail  VSS  sg13_hv_nmos  w=120u l=2u ng=12        as=25.8p ad=22.8p ps=145.16u pd=124.56u              ; matches xm1
 xm1c    GP    MG    s1    VSS  sg13_hv_nmos  w=40u l=1u ng=4          as=10.6p ad=7.6p ps=62.12u pd=41.52u                 ; lifts first-stage gain past 80 dB
 xm2c    MG    MG    s2    VSS  sg13_hv_nmos  w=40u l=1u ng=4          as=10.6p ad=7.6p ps=62.12u pd=41.52u                 ; matches xm1c
 

@@ -6,6 +6,8 @@
 * the vector peak (input peak in V), nodes fw, hp, hn, vcm and the source
 * vdd. Means are taken on a uniform grid, because meas avg is biased by
 * about one time step at the window ends, 0.2% of a lobe here.
+* The wrong-half shares are the part of a half-wave output's area that lies
+* in the input's other half-periods, so a swapped pair reads 100%.
 .control
 let fwdev = v(fw) - v(vcm)
 let hpdev = v(hp) - v(vcm)
@@ -41,5 +43,25 @@ else
   echo "hn_err_pct = $&hn_err"
   echo "lobe_pct = $&lobe"
   echo "idd_ua = $&idd"
+
+  * area in the wrong half-periods against the whole
+  let hpabs    = abs(hpdev)
+  let hnabs    = abs(hndev)
+  let hpall    = mean(hpabs[n0, n4 - 1]) * (n4 - n0)
+  let hnall    = mean(hnabs[n0, n4 - 1]) * (n4 - n0)
+  let hpneg    = mean(hpabs[n1, n2 - 1]) * (n2 - n1) + mean(hpabs[n3, n4 - 1]) * (n4 - n3)
+  let hnpos    = mean(hnabs[n0, n1 - 1]) * (n1 - n0) + mean(hnabs[n2, n3 - 1]) * (n3 - n2)
+  if hpall gt 0
+    let hp_wrong = 100 * hpneg / hpall
+    echo "hp_wrong_pct = $&hp_wrong"
+  else
+    echo "rectify: HP never leaves VCM, no hp_wrong_pct printed"
+  end
+  if hnall gt 0
+    let hn_wrong = 100 * hnpos / hnall
+    echo "hn_wrong_pct = $&hn_wrong"
+  else
+    echo "rectify: HN never leaves VCM, no hn_wrong_pct printed"
+  end
 end
 .endc

@@ -10,6 +10,7 @@ set -euo pipefail
 cd "$(dirname "$0")"
 
 X='(v(in)-v(vcm))'
+Z='i(vz)'
 
 banner() {
   echo "* $1"
@@ -54,14 +55,29 @@ EOF
   } > "$name.sp"
 }
 
+rectify_case rectify_ideal    "abs($X)" "max($X,0)" "min($X,0)" 101u \
+  "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01" "lobe_pct 0 0.01" \
+  "hp_wrong_pct 0 0.001" "hn_wrong_pct 0 0.001"
 rectify_case rectify_gain     "1.02*abs($X)" "0.97*max($X,0)" "1.01*min($X,0)" 101u \
-  "fw_err_pct 2.0 0.01" "hp_err_pct -3.0 0.01" "hn_err_pct 1.0 0.01" "lobe_pct 0 0.01" "idd_ua 80 0.01"
+  "fw_err_pct 2.0 0.01" "hp_err_pct -3.0 0.01" "hn_err_pct 1.0 0.01" "lobe_pct 0 0.01" "idd_ua 80 0.01" \
+  "hp_wrong_pct 0 0.001" "hn_wrong_pct 0 0.001"
 rectify_case rectify_lobe_pos "($X > 0 ? 1.01 : 0.99)*abs($X)" "max($X,0)" "min($X,0)" 101u \
   "lobe_pct 2.0 0.01" "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01"
 rectify_case rectify_lobe_neg "($X > 0 ? 0.99 : 1.01)*abs($X)" "max($X,0)" "min($X,0)" 101u \
   "lobe_pct -2.0 0.01" "fw_err_pct 0 0.01"
 rectify_case rectify_swapped  "abs($X)" "-min($X,0)" "-max($X,0)" 101u \
-  "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01"
+  "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01" \
+  "hp_wrong_pct 100 0.001" "hn_wrong_pct 100 0.001"
+
+# A constant leak of c times the peak reads (c/2) / (1/pi + c), so 1% on HP
+# reads 1.5230% and 3% on HN reads 4.3065%.
+rectify_case rectify_leak     "abs($X)" "max($X,0) + 0.01*{amp}" "min($X,0) - 0.03*{amp}" 101u \
+  "hp_wrong_pct 1.5230 0.001" "hn_wrong_pct 4.3065 0.001" "hp_err_pct 3.1416 0.01" "hn_err_pct 9.4248 0.01"
+
+# HP stuck at VCM has no area to share out, so its share must be skipped
+# without a division by zero, which would void the run.
+rectify_case rectify_dead     "abs($X)" "0" "min($X,0)" 101u \
+  "hp_err_pct -100 0.01" "hn_err_pct 0 0.01" "hn_wrong_pct 0 0.001"
 rectify_case rectify_short    "abs($X)" "max($X,0)" "min($X,0)" 90u "none"
 
 # ----------------------------------------------------------------------
@@ -99,7 +115,7 @@ deadzone_case deadzone_wide "max(abs($X) - 12m, 0)"   "none"
 # Steering through-current
 # ----------------------------------------------------------------------
 steer_case() {
-  local name=$1 isp=$2 isn=$3
+  local name=$1 ihp=$2 ihn=$3
   shift 3
   {
     banner "$name" "Known-answer case of the through-current measurement"
@@ -109,10 +125,11 @@ steer_case() {
 r1    a     0     1k
 v1    a     0     1
 
+* output currents at IN - VCM of -10 mV, 0 and +10 mV
 .control
 op
-let isp = $isp
-let isn = $isn
+compose ihp values $ihp
+compose ihn values $ihn
 .endc
 .include bench/measure/steer.inc
 .end
@@ -120,8 +137,9 @@ EOF
   } > "$name.sp"
 }
 
-steer_case steer_p_small "3e-9"  "-7e-9" "steer_leak_na 3 0.001"
-steer_case steer_n_small "-7e-9" "3e-9"  "steer_leak_na 3 0.001"
+steer_case steer_p_small "5e-9 8e-9 30e-9"  "(-30e-9) (-23e-9) (-5e-9)" "steer_leak_na 3 0.001"
+steer_case steer_n_small "5e-9 12e-9 30e-9" "(-30e-9) (-8e-9) (-5e-9)"  "steer_leak_na 3 0.001"
+steer_case steer_short   "5e-9 8e-9"        "(-30e-9) (-23e-9)"         "none"
 
 # ----------------------------------------------------------------------
 # Offset
@@ -260,6 +278,51 @@ EOF
 wakeup_case wakeup_high   "abs($X)"     1m    "err_pct 1.0 0.001"
 wakeup_case wakeup_low    "abs($X)"     -1.5m "err_pct 1.5 0.001"
 wakeup_case wakeup_badref "0.9*abs($X)" 1m    "none"
+
+# ----------------------------------------------------------------------
+# Mirror bank gain
+# ----------------------------------------------------------------------
+bank_case() {
+  local name=$1 fw=$2 analysis=$3
+  shift 3
+  {
+    banner "$name" "Known-answer case of the mirror bank gain measurement"
+    expects "$@"
+    cat <<EOF
+
+* ideal bank, FW current as a function of the Z current
+iz    0     zs    dc 0
+vz    zs    z     0
+rz    z     0     1k
+bfw   0     fw    i = $fw
+vfw   fw    0     0
+
+* Tight tolerances, because the default ones leave the curved case 18 pA off at 4 uA.
+.option reltol=1e-7 abstol=1e-15
+
+.control
+$analysis
+.endc
+.include bench/measure/bank_gain.inc
+.end
+EOF
+  } > "$name.sp"
+}
+
+bank_case bank_pos_high "($Z > 0 ? 1.02 : 0.99)*abs($Z) + 30n" "dc iz -16u 16u 0.1u" \
+  "fw_gain_err_pct 2 0.0001" "fw_gain_pos_pct 2 0.0001" "fw_gain_neg_pct -1 0.0001" "fw_residue_na 30 0.001"
+bank_case bank_neg_high "($Z > 0 ? 0.99 : 1.02)*abs($Z) - 20n" "dc iz -16u 16u 0.1u" \
+  "fw_gain_err_pct 2 0.0001" "fw_gain_pos_pct -1 0.0001" "fw_gain_neg_pct 2 0.0001" "fw_residue_na -20 0.001"
+bank_case bank_low      "($Z > 0 ? 0.97 : 1.01)*abs($Z)" "dc iz -16u 16u 0.1u" \
+  "fw_gain_err_pct -3 0.0001" "fw_gain_pos_pct -3 0.0001" "fw_gain_neg_pct 1 0.0001"
+
+# A soft crossover of 0.5 uA reads 500 nA at zero and bends the slopes to
+# (sqrt(256.25) - sqrt(16.25)) / 12 - 1 = -0.19432% on both sides.
+bank_case bank_knee     "sqrt($Z*$Z + 0.25p)" "dc iz -16u 16u 0.1u" \
+  "fw_gain_err_pct -0.19432 0.0001" "fw_residue_na 500 0.001"
+bank_case bank_narrow   "abs($Z)" "dc iz -10u 10u 0.1u" "none"
+bank_case bank_falling  "abs($Z)" "dc iz 16u -16u -0.1u" "none"
+bank_case bank_op       "abs($Z)" "op" "none"
 
 # ----------------------------------------------------------------------
 # Start-up and power-down

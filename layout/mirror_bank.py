@@ -1,0 +1,709 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# mirror_bank.py
+# Mirror bank layout from the kit's PCells
+# ----------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import pya
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import rules  # noqa: E402
+
+# ----------------------------------------------------------------------
+# Unit sizes
+# ----------------------------------------------------------------------
+# Total width and length in um and the number of fingers of each unit.
+# They must equal netlist/mirror_bank.spice, which is compared before
+# anything is drawn. Every position below follows from the cells that
+# the PCells draw for these sizes.
+
+UNITS = {
+    # unit              kind      w        l      ng
+    "n_mirror":       ("nmos",     4.0,    8.0,     1),
+    "n_mirror_cas":   ("nmos",    16.0,    2.0,     1),
+    "n_upper_cas":    ("nmos",    16.0,    1.0,     1),
+    "p_mirror":       ("pmos",     8.0,    4.0,     1),
+    "p_mirror_cas":   ("pmos",    16.0,    2.0,     1),
+    "n_io":           ("nmos",     4.0,   16.0,     1),
+    "n_io_cas":       ("nmos",     4.0,    1.0,     1),
+    "n_io_upper":     ("nmos",     4.0,    1.0,     1),
+    "p_io":           ("pmos",     4.0,    8.0,     1),
+    "p_io_cas":       ("pmos",     8.0,    1.0,     1),
+    "p_ref":          ("pmos",     8.0,    4.0,     1),
+    "p_ref_cas":      ("pmos",     8.0,    1.0,     1),
+    "steer_p":        ("pmos",     8.0,    0.45,    2),
+    "steer_n":        ("nmos",     2.0,    0.45,    2),
+    "replica_n":      ("nmos",   600.0,    0.45,   60),
+    "replica_p":      ("pmos",  2400.0,    0.45,   80),
+    "weak_diode_n":   ("nmos",     1.0,    8.0,     1),
+    "weak_diode_p":   ("pmos",     1.0,    4.0,     1),
+    "switch_n":       ("nmos",     0.5,    1.0,     1),
+    "switch_p":       ("pmos",     0.5,    1.0,     1),
+    "hold_n":         ("nmos",     1.0,    1.0,     1),
+    "hold_p":         ("pmos",     1.0,    1.0,     1),
+}
+
+# ----------------------------------------------------------------------
+# Devices and nets
+# ----------------------------------------------------------------------
+
+PORTS = ["VDD", "VSS", "VCM", "Z", "HP", "HN", "FW", "nb", "pb", "nc", "pc", "en", "enb"]
+
+RAIL = {"nmos": "VSS", "pmos": "VDD"}
+
+DEVICES = {
+    # instance       unit             drain       gate     source
+    "xsteerp":     ("steer_p",       "a",        "sp",    "Z"),
+    "xsteern":     ("steer_n",       "b",        "sn",    "Z"),
+    "xprepn":      ("p_io",          "prepn_m",  "pio",   "VDD"),
+    "xprepnc":     ("p_io_cas",      "sn",       "pc",    "prepn_m"),
+    "xrepn":       ("replica_n",     "sn",       "sn",    "VCM"),
+    "xrepp":       ("replica_p",     "sp",       "sp",    "VCM"),
+    "xrepps":      ("n_io",          "sp",       "nio",   "VSS"),
+    "xpref":       ("p_ref",         "pref_m",   "pb",    "VDD"),
+    "xprefc":      ("p_ref_cas",     "nio",      "pc",    "pref_m"),
+    "xnio":        ("n_io",          "nio_m",    "nio",   "VSS"),
+    "xnioc":       ("n_io_cas",      "nio",      "nc",    "nio_m"),
+    "xnpio":       ("n_io",          "npio_m",   "nio",   "VSS"),
+    "xnpioc":      ("n_io_cas",      "pio",      "nc",    "npio_m"),
+    "xpio":        ("p_io",          "pio_m",    "pio",   "VDD"),
+    "xpioc":       ("p_io_cas",      "pio",      "pc",    "pio_m"),
+    "xpncas":      ("p_io",          "pncas_m",  "pio",   "VDD"),
+    "xpncasc":     ("p_io_cas",      "ncas",     "pc",    "pncas_m"),
+    "xncasd":      ("weak_diode_n",  "ncas",     "ncas",  "VSS"),
+    "xnpcas":      ("n_io",          "npcas_m",  "nio",   "VSS"),
+    "xnpcasc":     ("n_io_cas",      "pcas",     "nc",    "npcas_m"),
+    "xpcasd":      ("weak_diode_p",  "pcas",     "pcas",  "VDD"),
+    "xpa":         ("p_io",          "pa_m",     "pio",   "VDD"),
+    "xpac":        ("p_io_cas",      "a",        "pc",    "pa_m"),
+    "xnb":         ("n_io",          "nb_m",     "nio",   "VSS"),
+    "xnbc":        ("n_io_cas",      "nb_t",     "nc",    "nb_m"),
+    "xnbt":        ("n_io_upper",    "b",        "VCM",   "nb_t"),
+    "xnhp":        ("n_io",          "nhp_m",    "nio",   "VSS"),
+    "xnhpc":       ("n_io_cas",      "HP",       "nc",    "nhp_m"),
+    "xnfw1":       ("n_io",          "nfw1_m",   "nio",   "VSS"),
+    "xnfw1c":      ("n_io_cas",      "FW",       "nc",    "nfw1_m"),
+    "xnfw2":       ("n_io",          "nfw2_m",   "nio",   "VSS"),
+    "xnfw2c":      ("n_io_cas",      "FW",       "nc",    "nfw2_m"),
+    "xphn":        ("p_io",          "phn_m",    "pio",   "VDD"),
+    "xphnc":       ("p_io_cas",      "HN",       "pc",    "phn_m"),
+    "xoffa":       ("switch_n",      "a",        "enb",   "VSS"),
+    "xoffcm4in":   ("switch_n",      "cm4in",    "enb",   "VSS"),
+    "xoffnio":     ("switch_n",      "nio",      "enb",   "VSS"),
+    "xoffpio":     ("switch_p",      "pio",      "en",    "VDD"),
+    "xoffncas":    ("switch_n",      "ncas",     "enb",   "VSS"),
+    "xoffb":       ("switch_p",      "b",        "en",    "VDD"),
+    "xoffcm3in":   ("switch_p",      "cm3in",    "en",    "VDD"),
+    "xoffpcas":    ("switch_p",      "pcas",     "en",    "VDD"),
+    "xoffsp":      ("hold_n",        "sp",       "enb",   "VCM"),
+    "xoffsn":      ("hold_p",        "sn",       "en",    "VCM"),
+}
+
+for unit in range(1, 5):
+    DEVICES.update({
+        f"xcm1in{unit}":   ("n_mirror",      "cm1in_m",   "a",      "VSS"),
+        f"xcm1inc{unit}":  ("n_mirror_cas",  "a",         "ncas",   "cm1in_m"),
+        f"xcm1out{unit}":  ("n_mirror",      "cm1out_m",  "a",      "VSS"),
+        f"xcm1outc{unit}": ("n_mirror_cas",  "cm1out_t",  "ncas",   "cm1out_m"),
+        f"xcm1outt{unit}": ("n_upper_cas",   "cm3in",     "VCM",    "cm1out_t"),
+        f"xcm3in{unit}":   ("p_mirror",      "cm3in_m",   "cm3in",  "VDD"),
+        f"xcm3inc{unit}":  ("p_mirror_cas",  "cm3in",     "pcas",   "cm3in_m"),
+        f"xcm3hp{unit}":   ("p_mirror",      "cm3hp_m",   "cm3in",  "VDD"),
+        f"xcm3hpc{unit}":  ("p_mirror_cas",  "HP",        "pcas",   "cm3hp_m"),
+        f"xcm3fw{unit}":   ("p_mirror",      "cm3fw_m",   "cm3in",  "VDD"),
+        f"xcm3fwc{unit}":  ("p_mirror_cas",  "FW",        "pcas",   "cm3fw_m"),
+        f"xcm2in{unit}":   ("p_mirror",      "cm2in_m",   "b",      "VDD"),
+        f"xcm2inc{unit}":  ("p_mirror_cas",  "b",         "pcas",   "cm2in_m"),
+        f"xcm2fw{unit}":   ("p_mirror",      "cm2fw_m",   "b",      "VDD"),
+        f"xcm2fwc{unit}":  ("p_mirror_cas",  "FW",        "pcas",   "cm2fw_m"),
+        f"xcm2out{unit}":  ("p_mirror",      "cm2out_m",  "b",      "VDD"),
+        f"xcm2outc{unit}": ("p_mirror_cas",  "cm4in",     "pcas",   "cm2out_m"),
+        f"xcm4in{unit}":   ("n_mirror",      "cm4in_m",   "cm4in",  "VSS"),
+        f"xcm4inc{unit}":  ("n_mirror_cas",  "cm4in",     "ncas",   "cm4in_m"),
+        f"xcm4out{unit}":  ("n_mirror",      "cm4out_m",  "cm4in",  "VSS"),
+        f"xcm4outc{unit}": ("n_mirror_cas",  "HN",        "ncas",   "cm4out_m"),
+    })
+
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+def interleaved(*groups):
+    # ABCD DCBA ABCD DCBA, so every group has its centroid mid-row
+    order = []
+    for column in range(len(groups[0])):
+        sequence = groups if column % 2 == 0 else groups[::-1]
+        order += [group[column] for group in sequence]
+    return order
+
+
+def units(stem):
+    return [f"{stem}{unit}" for unit in range(1, 5)]
+
+
+N_MIRROR = interleaved(units("xcm1in"), units("xcm1out"), units("xcm4in"), units("xcm4out"))
+N_MIRROR_CAS = interleaved(units("xcm1inc"), units("xcm1outc"), units("xcm4inc"), units("xcm4outc"))
+P_MIRROR = interleaved(units("xcm3in"), units("xcm3hp"), units("xcm3fw"),
+                       units("xcm2in"), units("xcm2fw"), units("xcm2out"))
+P_MIRROR_CAS = interleaved(units("xcm3inc"), units("xcm3hpc"), units("xcm3fwc"),
+                           units("xcm2inc"), units("xcm2fwc"), units("xcm2outc"))
+
+# Single units pair off symmetric about the middle of the row. A slot of
+# None is a dummy, here over xrepps, which has no cascode.
+N_IO = ["xrepps", "xnfw1", "xnhp", "xnio", "xnpio", "xnb", "xnfw2", "xnpcas"]
+N_IO_CAS = [None, "xnfw1c", "xnhpc", "xnioc", "xnpioc", "xnbc", "xnfw2c", "xnpcasc"]
+P_IO = ["xprepn", "xpa", "xpio", "xphn", "xpncas"]
+P_IO_CAS = ["xprepnc", "xpac", "xpioc", "xphnc", "xpncasc"]
+
+N_MISC = units("xcm1outt") + ["xnbt", "xncasd", "xsteern", "xoffa", "xoffcm4in",
+                              "xoffnio", "xoffncas", "xoffsp"]
+P_MISC = ["xsteerp", "xpcasd", "xpref", "xprefc", "xoffb", "xoffcm3in", "xoffpcas",
+          "xoffpio", "xoffsn"]
+
+# Rows from the bottom up, NMOS first, then PMOS in one NWell. A row
+# wider than MAX_ROW_WIDTH is folded into equal rows, which keeps each
+# group's centroid at the middle because every order above is
+# symmetric end to end.
+ROWS = [
+    # row             kind    dummies          devices
+    ("n_mirror",      "nmos", "n_mirror",      N_MIRROR),
+    ("n_mirror_cas",  "nmos", "n_mirror_cas",  N_MIRROR_CAS),
+    ("n_io",          "nmos", "n_io",          N_IO),
+    ("n_io_cas",      "nmos", "n_io_cas",      N_IO_CAS),
+    ("n_misc",        "nmos", None,            N_MISC),
+    ("n_replica",     "nmos", "replica_n",     ["xrepn"]),
+    ("p_replica",     "pmos", "replica_p",     ["xrepp"]),
+    ("p_misc",        "pmos", None,            P_MISC),
+    ("p_io_cas",      "pmos", "p_io_cas",      P_IO_CAS),
+    ("p_io",          "pmos", "p_io",          P_IO),
+    ("p_mirror",      "pmos", "p_mirror",      P_MIRROR),
+    ("p_mirror_cas",  "pmos", "p_mirror_cas",  P_MIRROR_CAS),
+]
+
+MAX_ROW_WIDTH = 110.0
+
+# The replicas are drawn as equal devices in parallel, as few as fit a row
+SPLIT = ("xrepn", "xrepp")
+
+# ----------------------------------------------------------------------
+# Drawing rules, um
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "Via1":        (19, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Metal3.pin":  (30, 2),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+}
+
+GRID = 0.005
+CONT = 0.16
+CONT_METAL = 0.05           # Metal1 endcap over a contact
+VIA = 0.19
+POLY_ENDCAP = 0.18          # gate past Activ, as the PCells draw it
+BAR_HEIGHT = 0.40           # gate poly bar over the finger ends
+BAR_CONT = 0.12             # bar edge to its contacts
+BAR_METAL = 0.26
+METAL1_SPACE = 0.18
+STRAP = 0.26                # Metal1 from a terminal to its track
+TRACK = 0.30                # Metal2 tracks and Metal3 spine columns
+TRACK_PITCH = 0.56
+SPINE_PITCH = 0.60
+CHANNEL_CLEAR = 0.45        # tap or gate bar to the nearest track centre
+DEVICE_CLEAR = 0.60         # top track centre to the devices' Activ
+MIN_CHANNEL = 1.30          # tap Activ to device Activ, for ThickGateOx
+BAND_CLEAR = 0.45           # top track centre to the next band's tap
+TAP_LENGTH = {"nmos": 0.5, "pmos": 1.0}   # an ntap1 under 1 um breaks NBL.a
+TAP_OVERHANG = 0.5          # tap past the devices at either end
+TAP_VIA_PITCH = 2.0
+REGION_GAP = 3.0            # PMOS NWell kept clear of the NMOS bands
+NWELL_MARGIN = 0.6
+SPINE_CLEAR = 1.5           # tap ends to the nearest spine column
+PORT_DROP = 2.0             # port columns reach this far below the bands
+MIN_TRACK = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def length(value):
+    return f"{snap(value):g}u"
+
+
+def divisors(count):
+    return [rows for rows in range(1, count + 1) if count % rows == 0]
+
+
+# ----------------------------------------------------------------------
+# Layout helpers
+# ----------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self):
+        kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+        sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.library = pya.Library.library_by_name("SG13_dev")
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("mirror_bank")
+        self.cells = {}
+        self.parts = {}
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if info.layer == number and info.datatype == datatype:
+                return index
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, left, bottom, right, top):
+        self.top.shapes(self.layer(name)).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def square(self, name, x, y, size):
+        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, name, text, x, y):
+        self.top.shapes(self.layer(name)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+    def pcell(self, name, **params):
+        # Variants are made one at a time and kept: the kit's PCells
+        # misdraw when several are created at once.
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            declaration = self.library.layout().pcell_declaration(name)
+            index = self.layout.add_pcell_variant(self.library, declaration.id(), params)
+            self.cells[key] = self.layout.cell(index)
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+    def shapes_of(self, cell, name):
+        found = []
+        iterator = cell.begin_shapes_rec(self.layer(name))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                found.append(shape.bbox().transformed(iterator.trans()).to_dtype(self.layout.dbu))
+            iterator.next()
+        return found
+
+
+# ----------------------------------------------------------------------
+# Devices as drawn
+# ----------------------------------------------------------------------
+
+class Device:
+    """One PCell instance, its nets and the geometry that wiring needs."""
+
+    def __init__(self, drawing, name, kind, w, l, ng, nets):
+        finger = w / ng
+        if finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+            raise ValueError(f"{name}: the PCell draws no contacts in a {finger:g} um finger")
+        self.name = name
+        self.kind = kind
+        self.drain, self.gate, self.source = nets
+        self.cell = drawing.pcell("nmosHV" if kind == "nmos" else "pmosHV",
+                                  w=length(w), l=length(l), ng=ng)
+        self.bbox = self.cell.dbbox()
+        self.activ = max(drawing.shapes_of(self.cell, "Activ"), key=lambda box: box.area())
+        self.columns = sorted({(box.center().x, box.top) for box in drawing.shapes_of(self.cell, "Metal1")})
+        self.fingers = sorted((box.left, box.right) for box in drawing.shapes_of(self.cell, "GatPoly"))
+        if len(self.columns) != ng + 1 or len(self.fingers) != ng:
+            raise ValueError(f"{name}: the PCell drew {len(self.columns)} contact columns and "
+                             f"{len(self.fingers)} gates for {ng} fingers")
+        self.x = 0.0
+        self.y = 0.0
+
+    @property
+    def dummy(self):
+        return self.drain == self.gate == self.source
+
+    @property
+    def column_top(self):
+        return self.y + max(top for _, top in self.columns)
+
+    def terminals(self):
+        # the PCells start with a source column and alternate
+        return [(self.x + x, self.source if index % 2 == 0 else self.drain)
+                for index, (x, _) in enumerate(self.columns)]
+
+    def bar(self):
+        """Poly bar over the finger ends, its contacts and its Metal1."""
+        activ_top = self.y + self.activ.top
+        left = self.x + self.fingers[0][0]
+        right = self.x + self.fingers[-1][1]
+        middle = (left + right) / 2
+        half = max((right - left) / 2, CONT / 2 + BAR_CONT)
+        poly = pya.DBox(middle - half, activ_top + POLY_ENDCAP, middle + half,
+                        activ_top + POLY_ENDCAP + BAR_HEIGHT)
+        contacts = [self.x + (finger_left + finger_right) / 2 for finger_left, finger_right in self.fingers]
+        cont_y = poly.center().y
+        metal_left = contacts[0] - CONT / 2 - CONT_METAL
+        metal_right = contacts[-1] + CONT / 2 + CONT_METAL
+        if self.dummy:
+            # the dummy's straps join its bar from below
+            metal_left = min(metal_left, self.terminals()[0][0] - CONT / 2)
+            metal_right = max(metal_right, self.terminals()[-1][0] + CONT / 2)
+        metal = pya.DBox(metal_left, cont_y - BAR_METAL / 2, metal_right, cont_y + BAR_METAL / 2)
+        if metal.bottom < self.column_top + METAL1_SPACE:
+            raise ValueError(f"{self.name}: gate bar too close to the source and drain columns")
+        return poly, contacts, cont_y, metal
+
+
+def unit_of(name):
+    unit, drain, gate, source = DEVICES[name]
+    return UNITS[unit], (drain, gate, source)
+
+
+def make_device(drawing, name):
+    whole = name.split(".")[0]
+    (kind, w, l, ng), nets = unit_of(whole)
+    parts = drawing.parts.get(whole, 1)
+    return Device(drawing, name, kind, w / parts, l, ng // parts, nets)
+
+
+def make_dummy(drawing, unit, number):
+    kind, w, l, ng = UNITS[unit]
+    if unit in (DEVICES[name][0] for name in SPLIT):
+        w, ng = w / ng, 1
+    rail = RAIL[kind]
+    return Device(drawing, f"dummy{number}", kind, w, l, ng, (rail, rail, rail))
+
+
+def split_parts(drawing, name):
+    # fewest equal parts that fit a row beside two one-finger dummies
+    (kind, w, l, ng), nets = unit_of(name)
+    single = Device(drawing, "probe", kind, w / ng, l, 1, nets)
+    pitch = single.columns[1][0] - single.columns[0][0]
+    for parts in divisors(ng):
+        if 3 * single.bbox.width() + (ng // parts - 1) * pitch <= MAX_ROW_WIDTH:
+            return parts
+    return ng
+
+
+def folded(drawing, dummy_unit, slots):
+    # fewest equal rows that each fit MAX_ROW_WIDTH
+    widths = []
+    for slot in slots:
+        if slot is None:
+            widths.append(make_dummy(drawing, dummy_unit, 0).bbox.width())
+        else:
+            widths.append(make_device(drawing, slot).bbox.width())
+    ends = 2 * make_dummy(drawing, dummy_unit, 0).bbox.width() if dummy_unit else 0.0
+    for rows in divisors(len(slots)):
+        size = len(slots) // rows
+        if all(sum(widths[start:start + size]) + ends <= MAX_ROW_WIDTH for start in range(0, len(slots), size)):
+            return [slots[start:start + size] for start in range(0, len(slots), size)]
+    return [[slot] for slot in slots]
+
+
+# ----------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------
+# A band, bottom up: a tap stripe on the rail, Metal2 tracks for sources
+# and drains, the devices on one baseline, a poly bar over each device's
+# gates, and Metal2 tracks for the gates. Metal1 straps run from every
+# terminal to its track, and rail terminals strap straight to the tap.
+
+class Track:
+    def __init__(self, net, y):
+        self.net = net
+        self.y = y
+        self.vias = []
+
+
+class Band:
+    def __init__(self, drawing, name, kind, dummy_unit, slots, y0):
+        self.drawing = drawing
+        self.name = name
+        self.kind = kind
+        self.rail = RAIL[kind]
+        ends = [None] if dummy_unit else []
+        self.devices = []
+        for slot in ends + slots + ends:
+            if slot is None:
+                self.devices.append(make_dummy(drawing, dummy_unit, len(self.devices)))
+            else:
+                self.devices.append(make_device(drawing, slot))
+
+        # side by side, bounding boxes touching
+        cursor = 0.0
+        for device in self.devices:
+            device.x = cursor - device.bbox.left
+            cursor += device.bbox.width()
+        self.right = cursor
+        self.tap_right = cursor
+
+        # tap, then source and drain tracks
+        self.taps = [(y0, y0 + TAP_LENGTH[kind])]
+        nets = []
+        for device in self.devices:
+            for _, net in device.terminals():
+                if net != self.rail and net not in nets:
+                    nets.append(net)
+        first = self.taps[0][1] + CHANNEL_CLEAR
+        self.sd_tracks = {net: Track(net, first + index * TRACK_PITCH) for index, net in enumerate(nets)}
+        self.base = snap(max(first + (len(nets) - 1) * TRACK_PITCH + DEVICE_CLEAR,
+                             self.taps[0][1] + MIN_CHANNEL))
+        for device in self.devices:
+            device.y = self.base - device.activ.bottom
+
+        # gate tracks over the highest bar
+        self.bar_top = max(device.bar()[0].top for device in self.devices)
+        nets = []
+        for device in self.devices:
+            if not device.dummy and device.gate not in nets:
+                nets.append(device.gate)
+        first = self.bar_top + CHANNEL_CLEAR
+        self.gate_tracks = {net: Track(net, first + index * TRACK_PITCH) for index, net in enumerate(nets)}
+        self.top = first + max(len(nets) - 1, 0) * TRACK_PITCH + BAND_CLEAR
+
+    def close(self):
+        # a second tap over the last band of a kind
+        self.taps.append((self.top, self.top + TAP_LENGTH[self.kind]))
+        self.top = self.taps[-1][1] + BAND_CLEAR
+
+    def tracks(self):
+        return list(self.sd_tracks.values()) + list(self.gate_tracks.values())
+
+    def draw(self):
+        drawing = self.drawing
+        rails = [self.draw_tap(bottom, top) for bottom, top in self.taps]
+        for device in self.devices:
+            drawing.place(device.cell, device.x, device.y)
+            poly, contacts, cont_y, metal = device.bar()
+            drawing.box("GatPoly", poly.left, poly.bottom, poly.right, poly.top)
+            for x in contacts:
+                drawing.square("Cont", x, cont_y, CONT)
+            drawing.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
+
+            # sources and drains
+            for x, net in device.terminals():
+                if net == self.rail:
+                    drawing.box("Metal1", x - STRAP / 2, rails[0].y, x + STRAP / 2, self.base)
+                else:
+                    track = self.sd_tracks[net]
+                    drawing.box("Metal1", x - STRAP / 2, track.y - TRACK / 2, x + STRAP / 2, self.base)
+                    drawing.square("Via1", x, track.y, VIA)
+                    track.vias.append(x)
+                if device.dummy:
+                    drawing.box("Metal1", x - CONT / 2, device.column_top - 0.1, x + CONT / 2, metal.bottom + 0.1)
+
+            # gate
+            if not device.dummy:
+                track = self.gate_tracks[device.gate]
+                x = poly.center().x
+                drawing.box("Metal1", x - STRAP / 2, metal.bottom, x + STRAP / 2, track.y + TRACK / 2)
+                drawing.square("Via1", x, track.y, VIA)
+                track.vias.append(x)
+
+        # thick gate oxide over the whole row
+        bottom = min(device.y + device.bbox.bottom for device in self.devices)
+        top = max(max(device.y + device.bbox.top for device in self.devices), self.bar_top + 0.1)
+        drawing.box("ThickGateOx", 0.0, bottom, self.right, top)
+        return rails
+
+    def draw_tap(self, bottom, top):
+        drawing = self.drawing
+        cell = drawing.pcell("ptap1" if self.kind == "nmos" else "ntap1",
+                             w=length(self.tap_right + 2 * TAP_OVERHANG), l=length(top - bottom))
+        drawing.place(cell, -TAP_OVERHANG, bottom)
+        metal = max(drawing.shapes_of(cell, "Metal1"), key=lambda box: box.area())
+        track = Track(self.rail, bottom + metal.center().y)
+        x = -TAP_OVERHANG + metal.left + 0.3
+        while x < -TAP_OVERHANG + metal.right - 0.3:
+            drawing.square("Via1", x, track.y, VIA)
+            track.vias.append(x)
+            x += TAP_VIA_PITCH
+        return track
+
+
+# ----------------------------------------------------------------------
+# Agreement with the schematic
+# ----------------------------------------------------------------------
+
+NETLIST = pathlib.Path(__file__).resolve().parent.parent / "netlist" / "mirror_bank.spice"
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+
+
+def micrometres(text):
+    if text.endswith("u"):
+        return float(text[:-1])
+    return float(text) * 1e6
+
+
+def schematic_devices():
+    devices = {}
+    inside = False
+    for number, line in enumerate(NETLIST.read_text().splitlines(), 1):
+        line = line.split(";")[0].strip()
+        if line.startswith(".subckt mirror_bank"):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            words = line.split()
+            if len(words) < 6 or words[5] not in MODELS:
+                raise ValueError(f"{NETLIST.name}:{number}: not a MOS line: {line}")
+            params = dict(word.split("=", 1) for word in words[6:])
+            devices[words[0]] = (MODELS[words[5]], tuple(words[1:5]), micrometres(params["w"]),
+                                 micrometres(params["l"]), int(params.get("ng", "1")))
+    return devices
+
+
+def schematic_differences():
+    drawn = {}
+    for name in DEVICES:
+        (kind, w, l, ng), (drain, gate, source) = unit_of(name)
+        drawn[name] = (kind, (drain, gate, source, RAIL[kind]), w, l, ng)
+    written = schematic_devices()
+    differences = []
+    for name in sorted(set(drawn) | set(written)):
+        if name not in written:
+            differences.append(f"{name} is drawn but not in the schematic")
+        elif name not in drawn:
+            differences.append(f"{name} is in the schematic but not drawn")
+        elif drawn[name][:2] != written[name][:2] or drawn[name][4] != written[name][4] or any(
+                abs(mine - theirs) > 1e-9 for mine, theirs in zip(drawn[name][2:4], written[name][2:4])):
+            differences.append(f"{name} is drawn as {drawn[name]}, the schematic has {written[name]}")
+
+    placed = [slot for _, _, _, slots in ROWS for slot in slots if slot]
+    for name in DEVICES:
+        if placed.count(name) != 1:
+            differences.append(f"{name} is placed {placed.count(name)} times")
+    return differences
+
+
+# ----------------------------------------------------------------------
+# Whole block
+# ----------------------------------------------------------------------
+
+def build():
+    drawing = Drawing()
+    for name in SPLIT:
+        drawing.parts[name] = split_parts(drawing, name)
+
+    # bands, bottom up
+    plan = []
+    for name, kind, dummy_unit, slots in ROWS:
+        slots = [f"{slot}.{part}" for slot in slots for part in range(1, drawing.parts[slot] + 1)] \
+            if slots[0] in SPLIT else slots
+        for number, chunk in enumerate(folded(drawing, dummy_unit, slots), 1):
+            plan.append((f"{name}{number}", kind, dummy_unit, chunk))
+    bands = []
+    y = 0.0
+    for index, (name, kind, dummy_unit, chunk) in enumerate(plan):
+        if bands and bands[-1].kind != kind:
+            y += REGION_GAP
+        band = Band(drawing, name, kind, dummy_unit, chunk, y)
+        if index + 1 == len(plan) or plan[index + 1][1] != kind:
+            band.close()
+        bands.append(band)
+        y = band.top
+
+    # Every tap spans the widest band of its kind, so a tall device in a
+    # wide band still has a tap within reach above it.
+    for kind in RAIL:
+        widest = max(band.right for band in bands if band.kind == kind)
+        for band in bands:
+            if band.kind == kind:
+                band.tap_right = widest
+
+    tracks = []
+    for band in bands:
+        tracks += band.draw() + band.tracks()
+
+    # NWell over the PMOS bands
+    pmos = [band for band in bands if band.kind == "pmos"]
+    drawing.box("NWell", -TAP_OVERHANG - NWELL_MARGIN, pmos[0].taps[0][0] - NWELL_MARGIN,
+                max(band.right for band in pmos) + TAP_OVERHANG + NWELL_MARGIN, pmos[-1].top)
+
+    # spine, a Metal3 column for each port and each net that leaves its band
+    count = {}
+    for track in tracks:
+        count[track.net] = count.get(track.net, 0) + 1
+    inner = sorted(net for net in count if count[net] > 1 and net not in PORTS)
+    columns = PORTS + inner
+    spine = {net: -TAP_OVERHANG - SPINE_CLEAR - (len(columns) - 1 - index) * SPINE_PITCH
+             for index, net in enumerate(columns)}
+
+    # tracks out to the spine
+    reach = {}
+    for track in tracks:
+        if not track.vias:
+            raise ValueError(f"the {track.net} track at y = {track.y:.3f} reaches no terminal")
+        left = min(track.vias)
+        if track.net in spine:
+            left = spine[track.net]
+            drawing.square("Via2", left, track.y, VIA)
+            low, high = reach.get(track.net, (track.y, track.y))
+            reach[track.net] = (min(low, track.y), max(high, track.y))
+        right = max(max(track.vias), left + MIN_TRACK)
+        drawing.box("Metal2", left - TRACK / 2, track.y - TRACK / 2, right + TRACK / 2, track.y + TRACK / 2)
+
+    # spine, with the ports labelled at its foot
+    foot = -PORT_DROP
+    for net, x in spine.items():
+        low, high = reach.get(net, (foot, foot + MIN_TRACK))
+        if net in PORTS:
+            low = foot
+            drawing.box("Metal3.pin", x - TRACK / 2, foot, x + TRACK / 2, foot + TRACK)
+            drawing.label("Metal3", net, x, foot + TRACK / 2)
+        drawing.box("Metal3", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+
+    # PCell variants drawn only to measure them
+    for cell in drawing.layout.top_cells():
+        if cell.cell_index() != drawing.top.cell_index():
+            drawing.layout.delete_cell(cell.cell_index())
+
+    return drawing, bands
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: mirror_bank.py OUT.gds", file=sys.stderr)
+        return 2
+    target = pathlib.Path(arguments[0])
+
+    # an old layout must not outlive a failed run
+    target.unlink(missing_ok=True)
+
+    differences = schematic_differences()
+    if differences:
+        for text in differences:
+            print(f"mirror_bank: {text}", file=sys.stderr)
+        print("mirror_bank: the tables differ from the schematic, nothing written", file=sys.stderr)
+        return 1
+
+    drawing, bands = build()
+    found = rules.check_cell(drawing.layout, drawing.top)
+    if found:
+        rules.report(found, sys.stderr)
+        print(f"mirror_bank: {len(found)} rule violations, nothing written", file=sys.stderr)
+        return 1
+
+    drawing.layout.write(str(target))
+    box = drawing.top.dbbox()
+    print(f"mirror_bank: {len(bands)} bands, {box.width():.1f} x {box.height():.1f} um, "
+          f"replicas in {drawing.parts['xrepn']} and {drawing.parts['xrepp']} parts, written to {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
