@@ -43,7 +43,7 @@ doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 # Corner crossings and block benches, outside CI
 # ----------------------------------------------------------------------
 
-crossings:
+crossings: layout
 	scripts/crossings.sh
 
 # ----------------------------------------------------------------------

@@ -41,10 +41,12 @@ xrfw3 fw_2  fw_3  0     rppd w=7u l=67.15u
 xrfw4 fw_3  vcm   0     rppd w=7u l=67.15u
 cfw   fw    0     1p
 
+* The sweep starts past -16 uA, because the first point comes from the
+* operating point alone and read 0.4% off the line of the others.
 .option reltol=1e-4
 .control
 save i(vz) i(vfw) i(vhp) i(vhn)
-dc iz -16u 16u 0.1u
+dc iz -17u 17u 0.1u
 .endc
 .include bench/measure/bank_gain.inc
 .end

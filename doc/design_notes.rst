@@ -7,100 +7,174 @@
 Rectifier: design failures
 ==========================
 
-Each note gives a failure seen in simulation of the schematic, its cause and
-the fix now in the netlist or bench. The bias cell and conveyor figures come
-from two block testbenches, ``bench/bias_lines.sp`` (bias bench) and
-``bench/ccii_block.sp`` (ccii bench). Both run the whole macro, so the bias
-lines carry the gates of their real consumers and the conveyor is fed from
-the real bias cell. They are listed in ``bench/crossings.toml``, which CI
-does not run, and each of their figures was made with
-``signoff sim bench/crossings.toml BENCH --corner CORNER``. The mirror bank
-notes come from a block testbench, kept outside the project, that fed the
-cell from an ideal stand-in for the bias lines. The other notes come from
-the benches of ``signoff/rectifier.toml``. Every figure is from the
-schematic.
+Each note gives a failure seen in simulation, its cause and the fix now in
+the netlist, layout or bench. The block figures come from block testbenches
+that are listed in ``bench/crossings.toml``, which CI does not run:
+``bench/bias_lines.sp`` (bias bench) and ``bench/ccii_block.sp`` (ccii
+bench) run the whole macro, so the bias lines carry the gates of their real
+consumers and the conveyor is fed from the real bias cell, and
+``bench/residue.sp`` (residue bench) and ``bench/bank_gain.sp`` (bank bench)
+run the mirror bank with the bias cell and its real loads. Every figure of
+sections 1 and 2, and of the conveyor items of section 5, was made with
+``signoff sim bench/crossings.toml BENCH --corner CORNER --schematic``, with
+the ``--at`` option where one is named. The ``--schematic`` option simulates
+the mirror bank from its netlist, where ``signoff/rectifier.toml`` otherwise
+takes its extraction. Each figure of section 3 says whether the mirror bank
+was extracted. The other notes come from the benches of
+``signoff/rectifier.toml``.
 
 1. Bias cell
 ============
 
+The bias bench ramps the supply in 1 us with PD high, releases PD at 10 us
+and holds IN at VCM. The unit figures are read at 30 us on the conveyor's
+class-AB feeds, an nb unit under nc and a pb unit under pc, whose drains sit
+where every unit's drain does. Each line is timed from PD falling until it
+stays within 1 mV of its final value. The table gives the bias bench's
+figures at the three locked corners, from the schematic.
+
+===============================================  ========  ========  ========
+Figure                                           slow      tt        fast
+===============================================  ========  ========  ========
+nb unit current, ``i_nb_ua`` (uA)                0.822     0.997     1.278
+pb unit current, ``i_pb_ua`` (uA)                0.823     0.998     1.280
+nb unit drain, ``nb_drain_v`` (V)                0.317     0.349     0.372
+pb unit drain below VDD, ``pb_drain_v`` (V)      0.319     0.361     0.389
+nb line charge, ``nb_charge_us`` (us)            0.85      0.80      0.75
+pb line charge, ``pb_charge_us`` (us)            0.90      0.85      0.79
+nc line charge, ``nc_charge_us`` (us)            1.68      1.37      0.69
+pc line charge, ``pc_charge_us`` (us)            2.57      1.93      1.50
+===============================================  ========  ========  ========
+
 1.1 Unit drains outside their window at the fast corner
 -------------------------------------------------------
 
-The PMOS unit's drain sat 0.419 V below VDD at ff, 70 C, past the 0.4 V
-window, because the triode device that sets the cascode line tracks the
-spread of the bias current (0.82 to 1.28 uA over the corners). A wide
-subthreshold clamp beside each triode device now conducts only at hot, fast
-corners and holds the drains within 0.32 to 0.39 V.
+The PMOS unit's drain once sat more than 0.4 V below VDD at the fast corner,
+past its window, because the triode device that sets the cascode line tracks
+the spread of the bias current. A wide subthreshold clamp beside each triode
+device now conducts only at hot, fast corners. Over the three corners the
+unit current spans 0.82 to 1.28 uA and the unit drains stay within 0.317 to
+0.389 V (bias bench, schematic).
 
 1.2 Start-up stuck on a 1 us supply ramp
 ----------------------------------------
 
-The sense node ``run`` was pulled to about VDD/2 through the sense copy's
-capacitance, so the start-up never fired and its NOR gate drew 22 uA. A
-150 fF cap_cmim on ``run`` holds it low during the ramp.
+The sense node ``run`` was pulled towards mid-rail through the sense copy's
+capacitance, so the start-up never fired and its NOR gate drew a static
+current. A 150 fF cap_cmim on ``run`` holds it low during the ramp. After a
+1 us ramp the full-wave mean error is now -0.15%, -0.16% and -0.18% at the
+slow, typical and fast corners (startup bench with ``--at tramp=1e-6``,
+schematic). Section 6 gives it at the corner crossings.
 
 1.3 Start-up kick that never ended
 ----------------------------------
 
-The latch that holds ``run`` low (7 uA) was stronger than the sense copy, so
-the lines settled at 2.8 times their value and the cell drew 42 uA. The
-latch is now 0.3 um by 40 um (about 2 uA) and the sense copy 0.8 of the
-reference.
+The latch that holds ``run`` low was stronger than the sense copy, so the
+lines settled at several times their value and the cell drew several times
+its current. The latch is now 0.3 um by 40 um and the sense copy 0.8 of the
+reference. The nb and pb units now carry 0.997 and 0.998 uA at tt (bias
+bench, schematic).
 
 1.4 pb line too slow for its load
 ---------------------------------
 
-With a 2 uA branch the pb line took 1.15 us to charge its gates at the slow
-corner. A 3 uA branch takes 0.80 us.
+With a 2 uA branch the pb line charged its gates too slowly at the slow
+corner. With a 3 uA branch it is within 1 mV of its final value 0.90 us
+after PD falls at the slow corner (bias bench, schematic). The pc line is now
+the slowest of the four, at 1.50 to 2.57 us over the three corners (bias
+bench, schematic).
 
 1.5 Reference started by leakage with its start-up disabled
 -----------------------------------------------------------
 
 With the start-up device's gate tied to its off rail the reference still
-started 2 to 5 ms after a ramp at tt, because the beta multiplier's loop
-gain in weak inversion is its device ratio K = 4, so zero current is not a
-stable state. ``xmidle`` now holds the reference's NMOS gate at VSS while the
-start-up is armed, which leaves ``xmstart`` the only way out of zero current.
+started from leakage alone after a ramp at tt, because the beta multiplier's
+loop gain in weak inversion is its device ratio K = 4, so zero current is not
+a stable state. ``xmidle`` now holds the reference's NMOS gate at VSS while
+the start-up is armed, which leaves ``xmstart`` the only way out of zero
+current.
 
 2. Current conveyor
 ===================
 
+The ccii bench closes the conveyor's loop through a 0 V injection source at
+FB. With IN at VCM it first reads, at 10 mHz, the first stage's gain from FB
+to GP and the loop gain by voltage injection alone, which is exact at that
+frequency because FB is a gate. The transient then ramps the supply in
+1 us with PD high and IN 100 mV above VCM, releases PD at 10 us and returns
+IN to VCM at 20 us. The wake-up time runs from PD falling until X - IN stays
+within 1 mV (1% of the step) of its final value, and the input offset is
+X - IN at the end of the run. The table gives the ccii bench's figures at
+the three locked corners, from the schematic.
+
+===============================================  ========  ========  ========
+Figure                                           slow      tt        fast
+===============================================  ========  ========  ========
+pair gm/gds, ``pair_gain_db`` (dB)               47.1      47.9      48.3
+first stage, ``a1_db`` (dB)                      88.5      88.8      94.5
+DC loop gain, ``loop_gain_db`` (dB)              81.1      81.5      87.1
+DC loop phase, ``loop_phase_deg`` (deg)          -0.009    -0.008    -0.012
+input offset, ``offset_mv`` (mV)                 -0.0036   -0.0060   -0.0137
+wake-up, ``settle_us`` (us)                      2.54      2.09      1.66
+===============================================  ========  ========  ========
+
 2.1 First-stage gain too low
 ----------------------------
 
-An sg13_hv NMOS of 2 um length has an intrinsic gain of only about 48 dB, so
-the plain pair with a mirror load fell short of 50 dB. The pair is now
-cascoded, and the mirror load is cascoded on pc, for 87 dB at tt.
+An sg13_hv NMOS of 2 um length has an intrinsic gain of only 47.1 to 48.3 dB
+at the pair's bias (ccii bench, schematic), so the plain pair with a mirror
+load could not give the first-stage gain needed. The pair is now cascoded,
+and the mirror load is cascoded on pc, for 88.8 dB at tt (ccii bench,
+schematic).
 
 2.2 Loop gain of the wrong sign at the fast corner
 --------------------------------------------------
 
 With the output cascodes on nc and pc and wide output devices in weak
-inversion, the PMOS output gate sat 40 mV under the ceiling that the mirror
-cascode sets, the NMOS feed cascode kept only 11 mV, and the DC loop gain
-came out at -3400. The output devices now run in strong inversion, and their
-cascodes sit on two deeper lines made inside the cell.
+inversion, the PMOS output gate sat just under the ceiling that the mirror
+cascode sets, the NMOS feed cascode was left with almost no headroom, and
+the DC loop gain came out negative. The output devices now run in strong
+inversion, and their cascodes sit on two deeper lines made inside the cell.
+At the fast corner the DC loop gain is 87.1 dB with a phase of -0.012
+degrees, so it is positive (ccii bench, schematic).
 
 2.3 False plateau in the loop gain
 ----------------------------------
 
-A plain voltage injection at FB showed a -3 dB plateau at high frequency,
+A plain voltage injection at FB showed a false plateau at high frequency,
 because the output node's impedance is not small against the injection
 there. The loop is now measured by Tian's double injection.
 
-2.4 Phase margin of 38 degrees with the NMOS output carrying the signal
------------------------------------------------------------------------
+2.4 Low phase margin with the NMOS output carrying the signal
+-------------------------------------------------------------
 
 The floating pair puts a pole between the two output gates, so the NMOS side
 lagged. A 2 pF cap_cmim between the two gates and nulling resistors of
-78 kohm bring the margin to 72 degrees or more at every corner and level.
+78 kohm bring the lowest margin over the three input levels to 71.6 degrees
+or more at the locked corners (loop bench, schematic). Section 6 gives it at
+the corner crossings.
 
 2.5 Systematic offset from a 2 uA class-AB feed
 -----------------------------------------------
 
-With a 2 uA feed the input offset was -0.27 mV, because nb units with their
-drains at 0.35 V run 1.7% low and pb units 0.35% low, and the difference
-lands on the first stage's output. A 1 uA feed gives -0.14 mV.
+With a 2 uA feed the input offset was larger, because nb and pb units with
+their drains near 0.35 V run low by different amounts, and the difference
+lands on the first stage's output. With the 1 uA feed the offset is
+-0.006 mV at tt and within -0.014 to -0.004 mV over the three corners (ccii
+bench, schematic).
+
+2.6 Offset spread of the input pair
+-----------------------------------
+
+Once the mirror bank's residue was reduced (section 3.5), the offset row
+still read 3.03 mV as mean plus three sigma over its 30 samples at tt
+(offset bench, schematic), where about 2.5 mV was wanted for margin. FW
+holds the magnitude of the conveyor's offset, and the pair of 60 um by 2 um
+had an offset sigma near 0.9 mV by hand from the kit's NMOS threshold
+mismatch of 7 mV um. The pair is now 120 um by 2 um, and the offset row
+reads 2.44 mV at tt, with 2.46 and 2.43 mV at slow and fast (``signoff run
+signoff/rectifier.toml``, extracted mirror bank). The wider pair moved the
+loop's lowest margin at tt from 79.9 to 72.9 degrees (loop bench).
 
 3. Mirror bank
 ==============
@@ -109,30 +183,116 @@ lands on the first stage's output. A 1 uA feed gives -0.14 mV.
 ---------------------------
 
 The replica ratio was first sized for a subthreshold slope of 1/(n Vt), but a
-common-gate device whose source moves sees a slope of 1/Vt. The through-current
-came out at 7.3 nA with a 52 mV gap. The replicas now hold 300 steering devices
-each, and the steering devices are smaller (PMOS 16 um to 8 um, NMOS 3 um to
-2 um), for about 4 nA and an 87 mV gap.
+common-gate device whose source moves sees a slope of 1/Vt, so both steering
+devices carried too much current at zero input. The replicas now hold 300
+steering devices each, and the steering devices are smaller (PMOS 16 um to
+8 um, NMOS 3 um to 2 um). The through-current is 4.25 nA at tt and 2.82 to
+6.42 nA over the three corners (steer bench, extracted mirror bank).
 
 3.2 CM1 and CM4 input devices in triode at 16 uA
 ------------------------------------------------
 
-The cascode line was set for the unit density, so at 16 uA the bottom devices
-left saturation and the gain error reached 4%. The mirrors now use 8 um by
-2 um units with 16 um by 2 um cascodes and their own cascode-line diodes.
+The cascode line was first set for the unit density, so at 16 uA the bottom
+devices left saturation and the gain error reached several percent. The
+mirrors now have 16 um by 2 um cascodes and their own cascode-line diodes.
 
 3.3 Hot-carrier current in CM1's output cascode
 -----------------------------------------------
 
-With 2.6 V across CM1's output cascode at ff, its extra drain current added
-0.18% to the HP gain. An upper cascode gated by VCM now shares that voltage,
-also on the standing sink at B.
+With 2.6 V across CM1's output cascode at ff, its extra drain current raised
+the HP gain. An upper cascode gated by VCM now shares that voltage, also on
+the standing sink at B.
 
 3.4 CM4 ratio at the fast corner
 --------------------------------
 
-Short cascodes (1 um) let the drain voltage move CM4's ratio by 0.21% at ff.
-The cascodes are now 2 um long.
+Short cascodes (1 um) let the drain voltage move CM4's ratio at ff. The
+cascodes are now 2 um long.
+
+3.5 Standing-current residue from weak-inversion units
+------------------------------------------------------
+
+The 1 uA Io units (NMOS 4/4, PMOS 8/4 on the bias cell's pb line) and the
+mirror units (8/2, four to a mirror side) ran in weak or moderate inversion,
+where threshold mismatch weighs most, and every mirror ratio error
+multiplies Io as well. The table gives the residue sigma over 30 samples at
+tt with the mismatch of one device group alone, from the residue bench's
+sample decks rerun by ``scripts/residue_split.py`` with the kit's mismatch
+switched off outside the group (schematic). The column before is the first
+cut, the column after the present netlist.
+
+==================  ==============  ==============  ==============  ==============
+Group               HP before (nA)  HP after (nA)   FW before (nA)  FW after (nA)
+==================  ==============  ==============  ==============  ==============
+N Io units          25.5            6.7             36.8            9.4
+P Io units          8.7             5.6             8.7             5.6
+CM1                 26.7            11.0            26.7            11.0
+CM3                 13.7            7.9             13.0            7.6
+CM2                 0.0             0.0             13.7            7.9
+steering            0.6             0.7             1.1             1.3
+all devices         47.9            17.4            60.7            20.0
+==================  ==============  ==============  ==============  ==============
+
+HN follows HP with CM2 and CM4 in place of CM1 and CM3 (38.1 nA before,
+15.0 nA after, all devices). The cascodes add less than 0.5 nA.
+
+Every Io source and sink is now mirrored from two local diodes in strong
+inversion, an NMOS of 4/16 and a PMOS of 4/8. The reference pb unit only sets Io, so its own mismatch cancels out of every
+residue. The N mirror units are 4/8 and the P mirror units 8/4. With the
+mirror bank extracted the residue sigma is 15.1, 17.0 and 17.5 nA at HP, HN
+and FW (residue bench, 30 samples at tt). The FW mean error at 20 mV over 30
+samples at tt now lies within -5.01% to +5.81% as mean plus and minus three
+sigma, against a first-cut spread of -8.1% to +8.1% over the samples
+themselves (sigma 4.2%), so the stretch row fw_mean_mismatch is still missed
+(``signoff run signoff/rectifier.toml``, extracted mirror bank). Its figure
+is the residue against a 12.7 mV mean, and the mirror groups that remain
+weigh about equally, so a further halving needs every unit at four times its
+area.
+
+3.6 Positive lobe gain at the slow corner
+-----------------------------------------
+
+With the longer N mirror units, CM1's bottom devices sat at 0.237 V of
+drain voltage at 16 uA at the slow corner, in triode, and the input and
+output sides differed by 2 mV there. The FW current gain on the positive
+side read -0.44% (bank bench, slow, schematic). The cascode-line diode
+``xncasd`` is now 1 um by 12 um instead of 8 um, which raises the line, and
+the gain error is -0.13% at slow and within 0.03% at tt and fast (bank
+bench, extracted mirror bank). The residue at the fast corner, where the
+input cascode has the least headroom at rest, moved from 15.0 to 15.2 nA
+(bank bench, schematic).
+
+3.7 Replicas drawn finger by finger
+-----------------------------------
+
+The replicas were first written as 600 fingers each, of 1 um (NMOS) and 4 um
+(PMOS). The extraction keeps every finger as a device, 1371 in the bank, and
+one run of the rectify bench at tt took 145 s against 35 s now (extracted
+mirror bank). The replicas now have 60 fingers of 10 um and 80 fingers of
+30 um, for 295 extracted devices. The wider fingers no longer match the
+steering devices' own, so the through-current at tt rose from 3.40 nA (the
+deadzone bench's device probes, schematic) to 4.25 nA, and it is 6.42 nA at
+the fast corner (steer bench, extracted mirror bank), within the 10 nA of
+the project row.
+
+3.8 PMOS replica too tall for its well ties
+-------------------------------------------
+
+With 40 um fingers the PMOS replica failed the kit's LU.a rule in three
+places, because its middle was more than 20 um from the nearest NWell tie
+above and below it. Fingers of 30 um pass.
+
+3.9 Wire loads of the drawn bank
+--------------------------------
+
+The extraction carries 2694 fF of wiring capacitance over the bank
+(``signoff run signoff/mirror_bank.toml``), far more than the 10 to 20 fF a
+net that the schematic first estimated. The steering nodes a and b carry 181
+and 191 fF, the mirror gates cm3in and cm4in 190 and 185 fF, the outputs 85
+to 115 fF and the PMOS replica node sp 353 fF, summed from the extracted
+netlist of ``signoff run signoff/rectifier.toml``. Every row of the macro
+that is built, the stretch row fw_mean_mismatch aside, is met with these
+loads in that run.
 
 4. Testbenches
 ==============
@@ -176,26 +336,281 @@ architecture and budgets) in the ways below. None eases a limit.
   of 300 steering devices each, next to the devices that they bias, so that
   replica and steering device match within one drawn block. The bias cell
   leaves its VCM pin unconnected.
-- The mirror bank draws 12 Io where that document (section 4.1) counted 8 Io.
-  The extra branches are its own Io diode, from which every NMOS Io sink is
-  mirrored so that each cancellation matches the standing current that it
-  cancels inside the bank, and two cascode lines for the wide-swing mirrors.
-  The macro still draws 80.4 uA at tt with a 150 mV peak input, against 120 uA
-  (rectify bench, schematic).
-- The standing-current residue at each output has a sigma of 45 to 60 nA under
-  mismatch (block testbench, 20 samples at tt), or 0.45 to 0.6 mV at FW, where
-  the offset budget (section 4.3) allowed 0.1 mV. The 1 uA units run in weak
-  inversion, where their threshold mismatch weighs most. The offset row is met
-  with a mean plus three sigma of 3.53 mV over its 30 samples (offset bench,
-  schematic).
+- The mirror bank draws 13 Io where that document (section 4.1) counted
+  8 Io. The extra branches are its own two Io diodes, from which every Io
+  source and sink is mirrored so that each cancellation matches the standing
+  current that it cancels inside the bank, their reference, and two cascode
+  lines for the wide-swing mirrors. The macro draws 81.4 uA at tt with a
+  150 mV peak input, against 120 uA (``signoff run
+  signoff/rectifier.toml``, extracted mirror bank).
+- The standing-current residue at FW has a sigma of 17.5 nA under mismatch
+  (residue bench, 30 samples at tt, extracted mirror bank), or 0.175 mV at
+  FW, where the offset budget (section 4.3) allowed 0.1 mV. The offset row
+  is met with a mean plus three sigma of 2.44 mV over its 30 samples at tt,
+  and the project row offset_extremes with 2.46 mV at slow and 2.43 mV at
+  fast (``signoff run signoff/rectifier.toml``, extracted mirror bank).
 - The conveyor's output and copy cascodes sit on two lines made inside the
   cell, one diode drop from each rail, rather than on nc and pc, because the
   output devices run in strong inversion. Each copy shares its output device's
   line. The input pair's cascode gates follow the mirror gate, so in
   power-down they go to VDD while the tail is off.
-- The conveyor alone settles in 1.0 to 1.75 us after its lines return (block
-  testbench), where the wake-up budget (section 4.4) allowed 1 us. The whole
+- The conveyor settles within 1 mV of a 100 mV input step 1.66 to 2.54 us
+  after PD falls over the fast, typical and slow corners (ccii bench,
+  schematic), where the wake-up budget (section 4.4) allowed 1 us after its
+  lines return. The bench feeds it from the real bias cell, whose pc line
+  alone takes 1.50 to 2.57 us to come within 1 mV (bias bench, schematic), so
+  the two overlap and no figure is given for the conveyor alone. The whole
   macro still matches its settled waveform to within 1e-6 % of the input peak
-  from 10 us after PD falls (wakeup bench, schematic).
+  from 10 us after PD falls at tt (wakeup bench, schematic).
 - The steering and replica devices are 0.45 um long. Every VDD-to-VSS path
   through them also passes a device of 2 um or longer.
+
+6. Corner crossings
+===================
+
+The locked corners pair the slow process with the low supply and cold, and
+the fast process with the high supply and hot. The corners below, in
+``bench/crossings.toml``, take the other pairings that the specified ranges
+allow (3.0 to 3.6 V, 0 to 70 C) and the skewed processes. The passives
+column gives the kit's resistor, capacitor and HBT corner, which are set
+together.
+
+===========  =======  ======  ===========  ========
+Corner       Process  Supply  Temperature  Passives
+===========  =======  ======  ===========  ========
+slow_high    ss       3.6 V   0 C          wcs
+fast_low     ff       3.0 V   70 C         bcs
+sf_cold      sf       3.3 V   0 C          typical
+sf_hot       sf       3.3 V   70 C         typical
+fs_cold      fs       3.3 V   0 C          typical
+fs_hot       fs       3.3 V   70 C         typical
+ss_res_low   ss       3.0 V   0 C          bcs
+ff_res_high  ff       3.6 V   70 C         wcs
+===========  =======  ======  ===========  ========
+
+``make crossings`` runs the shortest bench of each block once at every
+crossing, and the power-down bench at the four hot ones. Each run is
+``signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0`` with
+the ``--at`` option given in its column, so every figure is from nominal
+devices, with the mirror bank extracted from its layout and the other three
+cells from their schematics. The bank gain column is the mirror bank's own
+block bench (``bench/bank_gain.sp``). With ``--at``, every row of a bench is
+judged at that level, so the two rectify columns also hold rows written for
+100 mV or 150 mV. The table gives, for each run, the figures that rows of
+``signoff/rectifier.toml`` judge, each with its row's verdict, and every
+figure of the bank gain bench, which no row judges. The script keeps each
+run's log in ``build/crossings/`` and writes the table to
+``build/crossings/table.rst``, from which the table below is copied. The
+whole set took 9 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up, 1 us ramp (``startup`` ``--at tramp=1e-6``)
+     - Loop (``loop``)
+     - Dead zone (``deadzone``)
+     - Bank gain (``bank``)
+     - Rectify, 20 mV (``rectify`` ``--at amp=0.02``)
+     - Rectify, 150 mV (``rectify`` ``--at amp=0.15``)
+     - Power-down (``powerdown``)
+   * - slow_high
+     - fw_err_pct -0.1337, met
+     - | pm_deg 72.86, met
+       | pm_peak_deg 72.86, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.04748
+       | fw_gain_pos_pct -0.005931
+       | fw_gain_err_pct 0.04748
+       | fw_residue_na 7.681
+     - | fw_err_pct -0.1579, met
+       | hp_err_pct -0.2738, met
+       | hn_err_pct -0.09051, met
+       | lobe_pct -0.4748, met (stretch)
+       | idd_ua 41.32, met
+       | hp_wrong_pct 0.1947, met
+       | hn_wrong_pct 0.2175, met
+     - | fw_err_pct -0.1285, met
+       | hp_err_pct -0.2274, met
+       | hn_err_pct 0.01549, met
+       | lobe_pct -0.3244, met (stretch)
+       | idd_ua 71.38, met
+       | hp_wrong_pct 0.1149, met
+       | hn_wrong_pct 0.09878, met
+     -
+   * - fast_low
+     - fw_err_pct -0.2139, met
+     - | pm_deg 71.89, met
+       | pm_peak_deg 71.89, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.009112
+       | fw_gain_pos_pct -0.01044
+       | fw_gain_err_pct -0.01044
+       | fw_residue_na 12.04
+     - | fw_err_pct -0.2556, met
+       | hp_err_pct -0.336, met
+       | hn_err_pct -0.1763, met
+       | lobe_pct -0.3967, met (stretch)
+       | idd_ua 60.45, met
+       | hp_wrong_pct 0.1811, met
+       | hn_wrong_pct 0.196, met
+     - | fw_err_pct -0.2102, met
+       | hp_err_pct -0.321, met
+       | hn_err_pct -0.08024, met
+       | lobe_pct -0.335, met (stretch)
+       | idd_ua 96.38, met
+       | hp_wrong_pct 0.1095, met
+       | hn_wrong_pct 0.09858, met
+     - idd_na 3.542, met
+   * - sf_cold
+     - fw_err_pct -0.1731, met
+     - | pm_deg 71.2, met
+       | pm_peak_deg 71.2, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.03416
+       | fw_gain_pos_pct -0.01553
+       | fw_gain_err_pct 0.03416
+       | fw_residue_na 8.662
+     - | fw_err_pct -0.2113, met
+       | hp_err_pct -0.3208, met
+       | hn_err_pct -0.115, met
+       | lobe_pct -0.4026, met (stretch)
+       | idd_ua 46.78, met
+       | hp_wrong_pct 0.1619, met
+       | hn_wrong_pct 0.1831, met
+     - | fw_err_pct -0.168, met
+       | hp_err_pct -0.2775, met
+       | hn_err_pct -0.02282, met
+       | lobe_pct -0.326, met (stretch)
+       | idd_ua 79.73, met
+       | hp_wrong_pct 0.1034, met
+       | hn_wrong_pct 0.08994, met
+     -
+   * - sf_hot
+     - fw_err_pct -0.1797, met
+     - | pm_deg 74.67, met
+       | pm_peak_deg 74.67, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.0201
+       | fw_gain_pos_pct -0.00756
+       | fw_gain_err_pct 0.0201
+       | fw_residue_na 10.26
+     - | fw_err_pct -0.2271, met
+       | hp_err_pct -0.3244, met
+       | hn_err_pct -0.1471, met
+       | lobe_pct -0.4017, met (stretch)
+       | idd_ua 53.61, met
+       | hp_wrong_pct 0.1917, met
+       | hn_wrong_pct 0.2162, met
+     - | fw_err_pct -0.1753, met
+       | hp_err_pct -0.2781, met
+       | hn_err_pct -0.05217, met
+       | lobe_pct -0.3259, met (stretch)
+       | idd_ua 86.03, met
+       | hp_wrong_pct 0.1208, met
+       | hn_wrong_pct 0.1073, met
+     - idd_na 3.624, met
+   * - fs_cold
+     - fw_err_pct -0.1748, met
+     - | pm_deg 71.4, met
+       | pm_peak_deg 71.4, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.031
+       | fw_gain_pos_pct -0.005434
+       | fw_gain_err_pct 0.031
+       | fw_residue_na 8.608
+     - | fw_err_pct -0.215, met
+       | hp_err_pct -0.3239, met
+       | hn_err_pct -0.1128, met
+       | lobe_pct -0.4008, met (stretch)
+       | idd_ua 45.73, met
+       | hp_wrong_pct 0.1639, met
+       | hn_wrong_pct 0.1849, met
+     - | fw_err_pct -0.1688, met
+       | hp_err_pct -0.2757, met
+       | hn_err_pct -0.01675, met
+       | lobe_pct -0.3213, met (stretch)
+       | idd_ua 78.7, met
+       | hp_wrong_pct 0.105, met
+       | hn_wrong_pct 0.09148, met
+     -
+   * - fs_hot
+     - fw_err_pct -0.1822, met
+     - | pm_deg 74.86, met
+       | pm_peak_deg 74.86, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.01887
+       | fw_gain_pos_pct 0.0006669
+       | fw_gain_err_pct 0.01887
+       | fw_residue_na 10.17
+     - | fw_err_pct -0.2323, met
+       | hp_err_pct -0.3259, met
+       | hn_err_pct -0.1509, met
+       | lobe_pct -0.4082, met (stretch)
+       | idd_ua 52.38, met
+       | hp_wrong_pct 0.1963, met
+       | hn_wrong_pct 0.2217, met
+     - | fw_err_pct -0.1768, met
+       | hp_err_pct -0.2772, met
+       | hn_err_pct -0.04999, met
+       | lobe_pct -0.3241, met (stretch)
+       | idd_ua 84.83, met
+       | hp_wrong_pct 0.1231, met
+       | hn_wrong_pct 0.1096, met
+     - idd_na 3.407, met
+   * - ss_res_low
+     - fw_err_pct -0.2181, met
+     - | pm_deg 70.6, met
+       | pm_peak_deg 70.6, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.009222
+       | fw_gain_pos_pct -0.04051
+       | fw_gain_err_pct -0.04051
+       | fw_residue_na 7.859
+     - | fw_err_pct -0.2708, met
+       | hp_err_pct -0.3748, met
+       | hn_err_pct -0.163, met
+       | lobe_pct -0.3523, met (stretch)
+       | idd_ua 54.72, met
+       | hp_wrong_pct 0.141, met
+       | hn_wrong_pct 0.1571, met
+     - | fw_err_pct -0.2187, met
+       | hp_err_pct -0.343, met
+       | hn_err_pct -0.07434, met
+       | lobe_pct -0.3376, met (stretch)
+       | idd_ua 91.21, met
+       | hp_wrong_pct 0.09131, met
+       | hn_wrong_pct 0.08063, met
+     -
+   * - ff_res_high
+     - fw_err_pct -0.1326, met
+     - | pm_deg 75.73, met
+       | pm_peak_deg 75.73, met
+     - span_mv 0, met
+     - | fw_gain_neg_pct 0.04796
+       | fw_gain_pos_pct 0.0541
+       | fw_gain_err_pct 0.0541
+       | fw_residue_na 11.52
+     - | fw_err_pct -0.1242, met
+       | hp_err_pct -0.2422, met
+       | hn_err_pct -0.1068, met
+       | lobe_pct -0.5835, missed (stretch)
+       | idd_ua 45.64, met
+       | hp_wrong_pct 0.2702, met
+       | hn_wrong_pct 0.2856, met
+     - | fw_err_pct -0.1261, met
+       | hp_err_pct -0.2167, met
+       | hn_err_pct -0.004203, met
+       | lobe_pct -0.3379, met (stretch)
+       | idd_ua 75.24, met
+       | hp_wrong_pct 0.1409, met
+       | hn_wrong_pct 0.1249, met
+     - idd_na 4.798, met
+
+Every block works at every crossing, and every row is met but one. The
+stretch row lobe_match, written for 150 mV, misses at ff_res_high with a
+20 mV input, where ``lobe_pct`` reads -0.584% against its 0.5% limit. At
+150 mV, the level of the row, it reads -0.338% at that corner. The lowest
+loop margin is 70.6 degrees at ss_res_low, the FW mean error stays within
+-0.27% to -0.12%, and the power-down current at the hot crossings is
+4.80 nA or less.

@@ -13,7 +13,8 @@ Rectifier plan: review record
 The plan of the macro (Rectifier macro: architecture and budgets) was
 reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. Every finding
 below came with a failing case. None eased a limit of the specification. A
-second reading of the plan later added the case numbered S1.
+second reading of the plan later added the case numbered S1, and the review
+of the first transistor cut added the cases numbered B1 to B5.
 
 2. Findings
 ===========
@@ -106,3 +107,46 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        and minus 150 mV, prints the lowest margin as the conveyor's, and
        prints the lowest of the two peaks on its own.
      - ``ccii_pm`` and ``ccii_pm_peak`` at every corner
+   * - B1
+     - The 1 uA Io units and the mirror units ran in weak inversion, where
+       threshold mismatch weighs most. The standing-current residue had a
+       sigma of 47.9, 38.1 and 60.7 nA at HP, HN and FW (residue bench, 30
+       samples, tt, schematic), the offset row read 3.53 mV against 5 mV, and
+       the FW mean error at 20 mV spread from -8.1% to +8.1% (sigma 4.2%).
+     - high
+     - Every Io source and sink is mirrored from two local diodes in strong
+       inversion (NMOS 4/16, PMOS 4/8), the N mirror units are 4/8 and the
+       P mirror units 8/4, and the conveyor's input pair has twice the area.
+       The residue sigma fell to 17.4, 15.0 and 20.0 nA on the schematic.
+     - ``offset``, ``offset_extremes`` and the stretch row
+       ``fw_mean_mismatch``; the residue bench outside CI
+   * - B2
+     - The offset row ran its 30 samples at tt only, while the residue and
+       the conveyor's offset move with process and temperature.
+     - medium
+     - A project row holds the same figure and limits at slow and fast.
+     - ``offset_extremes``
+   * - B3
+     - The half-wave means were whole-period means, so HP and HN swapped
+       read 0% error.
+     - medium
+     - The rectify bench prints the share of each half-wave's area that lies
+       in the wrong half-periods of the input. A swap reads 100%. The limit
+       of 5% is reached only by a residue of 3.5 mV at 100 mV peak.
+     - ``hp_wrong`` and ``hn_wrong`` at every corner, and the known-answer
+       case ``rectify_swapped``
+   * - B4
+     - The design notes quoted block-bench figures (residue sigma, conveyor
+       settling, bias line spread) from decks that were not in the project.
+     - low
+     - The block benches are committed under ``bench/`` and run by
+       ``signoff sim bench/crossings.toml BENCH``. Each figure in the notes
+       names its bench.
+     - the block benches, outside CI
+   * - B5
+     - The pending list left out two unbuilt parts: the script measuring the
+       two layout rules, and the corner crossings.
+     - low
+     - Every unbuilt part stays listed until it is built. Both are now
+       built.
+     - ``signoff/pending``

@@ -39,7 +39,7 @@ UNITS = {
     "steer_n":        ("nmos",     2.0,    0.45,    2),
     "replica_n":      ("nmos",   600.0,    0.45,   60),
     "replica_p":      ("pmos",  2400.0,    0.45,   80),
-    "weak_diode_n":   ("nmos",     1.0,    8.0,     1),
+    "weak_diode_n":   ("nmos",     1.0,   12.0,     1),
     "weak_diode_p":   ("pmos",     1.0,    4.0,     1),
     "switch_n":       ("nmos",     0.5,    1.0,     1),
     "switch_p":       ("pmos",     0.5,    1.0,     1),

@@ -48,7 +48,7 @@ xpioc        pio      pc       pio_m    VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=
 
 xpncas       pncas_m  pio      VDD      VDD  sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; Io unit, 1 uA
 xpncasc      ncas     pc       pncas_m  VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pc cascode unit
-xncasd       ncas     ncas     VSS      VSS  sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; weak diode, bottom Vds at the unit's knee at 16 uA
+xncasd       ncas     ncas     VSS      VSS  sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; weak diode, bottom Vds clear of triode at 16 uA, slow
 xnpcas       npcas_m  nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, 1 uA
 xnpcasc      pcas     nc       npcas_m  VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
 xpcasd       pcas     pcas     VDD      VDD  sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; weak diode, sets the P mirror bottom Vds

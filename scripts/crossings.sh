@@ -53,12 +53,14 @@ for corner in "${hot[@]}"; do plan "Power-down" powerdown "" "$corner"; done
 # ----------------------------------------------------------------------
 # Every run of one bench shares build/signoff/crossings.sim.BENCH, so the
 # corners of a bench run one after another. Two lanes of different benches
-# run side by side, each run on one thread.
+# run side by side. Each run is one nominal simulation, with the mirror bank
+# extracted from the layout that make layout drew. --samples 0 keeps the
+# mismatch rows from starting 30 runs at once.
 
 simulate() {
   local bench=$1 at=$2 corner=$3
   local run=$bench${at:+-$at}
-  local command=(signoff sim $config "$bench" --corner "$corner")
+  local command=(signoff sim $config "$bench" --corner "$corner" --samples 0)
   [ -n "$at" ] && command+=(--at "$at")
   {
     echo "\$ ${command[*]}"

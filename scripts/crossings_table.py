@@ -40,7 +40,11 @@ def read_log(path, bench):
     verdicts = {}
     problems = []
     exit_line = None
+    netlists = None
     for line in path.read_text().splitlines():
+        if line.startswith("Not a sign-off. "):
+            netlists = line[len("Not a sign-off. "):].split("; runs in")[0]
+            continue
         if line.startswith("exit "):
             exit_line = line
             continue
@@ -60,7 +64,7 @@ def read_log(path, bench):
         problems.append("the log has no exit line")
     elif exit_line not in ("exit 0", "exit 1"):
         problems.append(f"signoff sim ended with {exit_line}")
-    return figures, verdicts, problems
+    return figures, verdicts, problems, netlists
 
 
 def number(text):
@@ -99,6 +103,7 @@ def main(config, plan_path, table_path):
     decks = decks_of(config)
     columns = {}
     corners = []
+    sources = []
     failed = 0
     for line in pathlib.Path(plan_path).read_text().splitlines():
         column, bench, at, corner, log = line.split("\t")
@@ -113,7 +118,9 @@ def main(config, plan_path, table_path):
             failed += 1
             print(f"NOT RUN {run}: {reason}")
         else:
-            figures, verdicts, problems = read_log(log, bench)
+            figures, verdicts, problems, netlists = read_log(log, bench)
+            if netlists and netlists not in sources:
+                sources.append(netlists)
             lines = cell(bench, figures, verdicts, rows)
             unmeasured = [name for name, status in verdicts.items() if status.startswith("not measured")]
             if unmeasured:
@@ -145,6 +152,8 @@ def main(config, plan_path, table_path):
                 table.append(f"     - | {lines[0]}")
                 table += [f"       | {text}" for text in lines[1:]]
     pathlib.Path(table_path).write_text("\n".join(table) + "\n")
+    for netlists in sources:
+        print(f"crossings: netlists used: {netlists}")
     print(f"crossings: table in {table_path}")
     if failed:
         print(f"crossings: {failed} planned runs gave no figures or were not run")

@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RULES = ROOT / "layout" / "rules.py"
 RUN_LIMIT = 120
 
+# Typed apart from layout/rules.py, so that a wrong layer there fails here
 LAYERS = {
     "Activ":     (1, 0),
     "Metal1":    (8, 0),
@@ -66,32 +67,9 @@ def latchup_far(layout, cell):
     box(layout, cell, "Activ", 2.0, 0.0, 23.0, 1.0)
 
 
-def metal1_wide(layout, cell):
-    pair(layout, cell, "Metal1", 0.40, 0.20, 2.0)
-
-
-def metal2_wide(layout, cell):
-    pair(layout, cell, "Metal2", 0.50, 0.22, 2.0)
-
-
-def metal3_wide(layout, cell):
-    pair(layout, cell, "Metal3", 0.50, 0.22, 2.0)
-
-
-def metal4_wide(layout, cell):
-    pair(layout, cell, "Metal4", 0.50, 0.22, 2.0)
-
-
-def metal5_wide(layout, cell):
-    pair(layout, cell, "Metal5", 0.50, 0.22, 2.0)
-
-
-def metal3_very_wide(layout, cell):
-    pair(layout, cell, "Metal3", 12.0, 0.50, 12.0)
-
-
-def topmetal2_wide(layout, cell):
-    pair(layout, cell, "TopMetal2", 6.0, 4.0, 60.0)
+def wide_pair(layer, width, space, run):
+    # two lines of one width at one space over one parallel run
+    return lambda layout, cell: pair(layout, cell, layer, width, space, run)
 
 
 def clean(layout, cell):
@@ -119,14 +97,14 @@ def clean(layout, cell):
 
 
 PLANTED = [
-    ("latchup_far",      latchup_far,      "LU.b"),
-    ("metal1_wide",      metal1_wide,      "M1.e"),
-    ("metal2_wide",      metal2_wide,      "M2.e"),
-    ("metal3_wide",      metal3_wide,      "M3.e"),
-    ("metal4_wide",      metal4_wide,      "M4.e"),
-    ("metal5_wide",      metal5_wide,      "M5.e"),
-    ("metal3_very_wide", metal3_very_wide, "M3.f"),
-    ("topmetal2_wide",   topmetal2_wide,   "TM2.bR"),
+    ("latchup_far",      latchup_far,                                "LU.b"),
+    ("metal1_wide",      wide_pair("Metal1", 0.40, 0.20, 2.0),       "M1.e"),
+    ("metal2_wide",      wide_pair("Metal2", 0.50, 0.22, 2.0),       "M2.e"),
+    ("metal3_wide",      wide_pair("Metal3", 0.50, 0.22, 2.0),       "M3.e"),
+    ("metal4_wide",      wide_pair("Metal4", 0.50, 0.22, 2.0),       "M4.e"),
+    ("metal5_wide",      wide_pair("Metal5", 0.50, 0.22, 2.0),       "M5.e"),
+    ("metal3_very_wide", wide_pair("Metal3", 12.0, 0.50, 12.0),      "M3.f"),
+    ("topmetal2_wide",   wide_pair("TopMetal2", 6.0, 4.0, 60.0),     "TM2.bR"),
 ]
 
 
