@@ -326,6 +326,27 @@ error. The formula is now multiplied out so that no term divides by that
 current, and a two-pole known-answer case reads 55.58 degrees against the
 55.60 of its closed form.
 
+4.4 First point of a DC sweep off the line
+------------------------------------------
+
+The bank bench first swept the Z current from -16 to +16 uA. At tt its
+negative side read a gain error of -0.47%, because the sweep's first point,
+solved from the operating point alone, put the FW current at 15.943 uA
+where a sweep from -17 uA gives 16.003 uA at the same -16 uA (bank bench,
+schematic). The sweep now runs from -17 to +17 uA, and the negative side
+reads +0.03%.
+
+4.5 Guards that always or never tripped
+---------------------------------------
+
+ngspice's control language did not read ``if length(ihp) ne 3 or
+length(ihn) ne 3`` as two comparisons joined by ``or``, so the steer
+measurement refused every input and its known-answer cases printed no
+figure. Each comparison now stands in its own parentheses, also in the bank
+measurement's guard on the sweep range. Negative values typed after
+``compose ... values`` are read as one expression, so the steer cases give
+them in parentheses.
+
 5. Departures from the plan
 ===========================
 
