@@ -266,7 +266,8 @@ input cascode has the least headroom at rest, moved from 15.0 to 15.2 nA
 -----------------------------------
 
 The replicas were first written as 600 fingers each, of 1 um (NMOS) and 4 um
-(PMOS). The extraction keeps every finger as a device, 1371 in the bank, and
+(PMOS). The extraction keeps every finger as a device, 1371 in the bank
+(``signoff sim signoff/rectifier.toml rectify``, its extracted netlist), and
 one run of the rectify bench at tt took 145 s against 35 s now (extracted
 mirror bank). The replicas now have 60 fingers of 10 um and 80 fingers of
 30 um, for 295 extracted devices. The wider fingers no longer match the
@@ -280,7 +281,8 @@ the project row.
 
 With 40 um fingers the PMOS replica failed the kit's LU.a rule in three
 places, because its middle was more than 20 um from the nearest NWell tie
-above and below it. Fingers of 30 um pass.
+above and below it (``signoff run signoff/mirror_bank.toml --only drc``).
+Fingers of 30 um pass.
 
 3.9 Wire loads of the drawn bank
 --------------------------------

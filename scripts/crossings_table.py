@@ -15,24 +15,15 @@ FIGURE = re.compile(r"^(\w+)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?)$")
 ROW = re.compile(r"^row (\w+), ([^:]+?)(?: on the schematic)?: (.*)$")
 
 
-def rows_of(config):
-    rows = {}
+def entries(config, table):
+    # the named entries of one table, through the chain of included files
+    found = {}
     settings = tomllib.loads(pathlib.Path(config).read_text())
     if "include" in settings:
-        rows.update(rows_of(settings["include"]))
-    for spec in settings.get("spec", []):
-        rows[spec["name"]] = spec
-    return rows
-
-
-def decks_of(config):
-    decks = {}
-    settings = tomllib.loads(pathlib.Path(config).read_text())
-    if "include" in settings:
-        decks.update(decks_of(settings["include"]))
-    for bench in settings.get("bench", []):
-        decks[bench["name"]] = bench.get("deck", "")
-    return decks
+        found.update(entries(settings["include"], table))
+    for entry in settings.get(table, []):
+        found[entry["name"]] = entry
+    return found
 
 
 def read_log(path, bench):
@@ -99,8 +90,8 @@ def cell(bench, figures, verdicts, rows):
 
 
 def main(config, plan_path, table_path):
-    rows = rows_of(config)
-    decks = decks_of(config)
+    rows = entries(config, "spec")
+    decks = {name: bench.get("deck", "") for name, bench in entries(config, "bench").items()}
     columns = {}
     corners = []
     sources = []
