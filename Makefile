@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := bias ccii mirror_bank resistor_bank
 DEMO     := build/demo
 
-.PHONY: all check cases rules layout crossings demo signoff clean
+.PHONY: all check cases rules model layout crossings demo curves signoff clean
 
 all: check
 
@@ -17,7 +17,7 @@ all: check
 # Tests
 # ----------------------------------------------------------------------
 
-check: cases rules
+check: cases rules model
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 cases:
@@ -26,15 +26,21 @@ cases:
 rules:
 	$(KLAYOUT) tests/run_rules.py
 
+model:
+	$(PYTHON) tests/run_model.py
+
 # ----------------------------------------------------------------------
 # Layout of the mirror bank
 # ----------------------------------------------------------------------
 
 layout: build/gds/mirror_bank.gds
 
+# The kit's PCell library writes and deletes a file of a fixed name in the
+# temporary folder, so two builds at once (two faults) race unless each has
+# a folder of its own.
 build/gds/mirror_bank.gds: layout/mirror_bank.py layout/rules.py netlist/mirror_bank.spice
-	mkdir -p build/gds
-	$(KLAYOUT) layout/mirror_bank.py $@
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(abspath build/tmp) $(KLAYOUT) layout/mirror_bank.py $@
 
 doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 	$(KLAYOUT) scripts/plot_layout.py $< $@
@@ -45,6 +51,50 @@ doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 
 crossings: layout
 	scripts/crossings.sh
+
+# ----------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ----------------------------------------------------------------------
+# The runs go through bench/datasheet.toml at tt with the mirror bank
+# extracted. The sweep runs the model from 1 to 300 mV and 5 to 500 kHz
+# and one transistor point of each.
+
+CURVES        := build/curves
+CURVE_CORNER  := tt
+CURVE_INPUTS  := scripts/curves.sh bench/datasheet.toml signoff/rectifier.toml signoff/rectifier.limits.toml \
+                 build/gds/mirror_bank.gds $(foreach cell,$(CELLS) rectifier,netlist/$(cell).spice)
+CURVE_PLOT    := scripts/plot_curves.py $(DEMO)/venv/bin/python
+MODEL_SOURCES := model/rectifier.sv model/rectifier_tb.sv model/measure.py model/characterise.py model/sweep.py
+WAVES_DATA    := $(foreach amp,0.02 0.15,$(CURVES)/waves_$(CURVE_CORNER)_amp_$(amp).dat)
+TRANSFER_DATA := $(CURVES)/transfer_$(CURVE_CORNER).dat
+RELEASE_DATA  := $(foreach amp,0.02 0.15,$(CURVES)/release_$(CURVE_CORNER)_amp_$(amp).dat)
+SWEEP_DATA    := $(CURVES)/sweep_$(CURVE_CORNER).csv
+
+curves: doc/plots/waves.png doc/plots/transfer.png doc/plots/release.png doc/plots/sweep.png
+
+$(WAVES_DATA) &: bench/curves/waves.sp bench/measure/rectify.inc $(CURVE_INPUTS)
+	CORNER=$(CURVE_CORNER) scripts/curves.sh waves
+
+$(TRANSFER_DATA): bench/curves/transfer.sp $(CURVE_INPUTS)
+	CORNER=$(CURVE_CORNER) scripts/curves.sh transfer
+
+$(RELEASE_DATA) &: bench/curves/release.sp $(CURVE_INPUTS)
+	CORNER=$(CURVE_CORNER) scripts/curves.sh release
+
+$(SWEEP_DATA): $(MODEL_SOURCES) $(CURVE_INPUTS)
+	CORNER=$(CURVE_CORNER) scripts/curves.sh sweep
+
+doc/plots/waves.png: $(WAVES_DATA) $(CURVE_PLOT)
+	$(DEMO)/venv/bin/python scripts/plot_curves.py waves $@ $(WAVES_DATA) --corner $(CURVE_CORNER)
+
+doc/plots/transfer.png: $(TRANSFER_DATA) $(CURVE_PLOT)
+	$(DEMO)/venv/bin/python scripts/plot_curves.py transfer $@ $(TRANSFER_DATA) --corner $(CURVE_CORNER)
+
+doc/plots/release.png: $(RELEASE_DATA) $(CURVE_PLOT)
+	$(DEMO)/venv/bin/python scripts/plot_curves.py release $@ $(RELEASE_DATA) --corner $(CURVE_CORNER)
+
+doc/plots/sweep.png: $(SWEEP_DATA) $(CURVE_PLOT)
+	$(DEMO)/venv/bin/python scripts/plot_curves.py sweep $@ $(SWEEP_DATA) --corner $(CURVE_CORNER)
 
 # ----------------------------------------------------------------------
 # Demo: the rectify bench at typical, 100 mV peak

@@ -296,6 +296,34 @@ netlist of ``signoff run signoff/rectifier.toml``. Every row of the macro
 that is built, the stretch row fw_mean_mismatch aside, is met with these
 loads in that run.
 
+3.10 FW excursion while the bank's cascode lines come up (open)
+---------------------------------------------------------------
+
+After PD falls, FW first sags about 19 mV below VCM and then, 2.6 us after
+the release at tt, jumps about 121 mV above abs(IN - VCM) for 0.31 us
+(release bench, tt, extracted mirror bank). The conveyor wakes first and
+overshoots by 210 mV at 0.59 us, and its Z copy pushes about 3.8 pC through
+the PMOS steering device into node A. CM1 cannot take that charge, because
+its cascode line ncas is made at the end of the chain pb, xpref, nio,
+xnpio, pio, xpncas and only reaches half its value at 2.13 us. Node A
+rises to 3.13 V meanwhile, and once ncas turns CM1 on, CM3 releases the
+charge into FW as a 12 uA pulse. The sag before it comes from the FW
+cancellation sinks, which are on at 1.8 us while pcas keeps CM2 and CM3
+off until 3.65 us. The excursion does not depend on the input (106 mV with
+IN held at VCM) and reads 99 to 108 mV at slow and 130 to 138 mV at fast
+(glitch bench of ``bench/datasheet.toml``, one run per corner at 20 and
+150 mV). The extracted bank also couples 32 fF from en to pc, which kicks
+pc to 3.53 V at tt and 3.84 V at fast for a moment.
+
+It is not mended. No row of the specification judges FW before 10 us after
+the release, and FW is inside its 2% band 3.60 us after the release at tt
+(wake_time row). The datasheet gives the excursion and specifies the
+outputs as valid only after the wake-up time. Two mends were found, neither
+tried: hold A at VSS and B at VDD through the existing clamps xoffa and
+xoffb until ncas is up, with a late enable and a wider clamp, or feed ncas
+and pcas outside the nio and pio chain so that they are up before the
+conveyor wakes.
+
 4. Testbenches
 ==============
 
@@ -348,6 +376,16 @@ figure. Each comparison now stands in its own parentheses, also in the bank
 measurement's guard on the sweep range. Negative values typed after
 ``compose ... values`` are read as one expression, so the steer cases give
 them in parentheses.
+
+4.6 Two layout builds racing in the kit's temporary file
+--------------------------------------------------------
+
+With the fault cancel_sink_model added, signoff rebuilt the layout for two
+faults at once, and one build failed: the kit's PCell library writes its
+preprocessed via code to a file of a fixed name in the temporary folder and
+deletes it after loading, so the other build found it gone. The fault was
+reported as a failed build, not a catch. The Makefile now gives every
+layout build its own temporary folder under build/tmp.
 
 5. Departures from the plan
 ===========================
@@ -637,3 +675,33 @@ stretch row lobe_match, written for 150 mV, misses at ff_res_high with a
 loop margin is 70.6 degrees at ss_res_low, the FW mean error stays within
 -0.27% to -0.12%, and the power-down current at the hot crossings is
 4.80 nA or less.
+
+7. Real-number model
+====================
+
+The model's parameters come from the model bench of
+``signoff/rectifier.toml`` (``model/characterise.py``), which runs the whole
+macro with the mirror bank extracted and then the model in Icarus Verilog.
+The figures below come from ``signoff sim signoff/rectifier.toml model
+--corner tt --at amp=0.02`` unless another run is named.
+
+7.1 Output let through for one step at the release
+--------------------------------------------------
+
+The first model timed its power-up delay from an event on the falling PD
+edge. That event and the model's step loop ran at the same instant, and
+when the loop ran first it saw PD low with the old release time, so FW left
+VCM for one 1 ns step at the release (0.77 uV in the model's record). The
+step loop now restarts the delay itself at every step in which PD is high,
+so no edge event is left to race. The tests of ``tests/run_model.py`` hold
+the outputs at exactly VCM until the delay has passed.
+
+7.2 Power-up delay read 0.8 us short
+------------------------------------
+
+The first characterisation released PD at 10 us, where the 50 kHz input
+turns negative, and read a power-up delay of 2.83 us. The wakeup bench
+releases PD at 20 us on a rising input and read 3.61 us, because the time
+at which FW enters its 2% band depends on the input's phase at the
+release. The characterisation now releases PD at 20 us, like the wakeup
+bench, and reads 3.60 us at 20 mV.

@@ -5,7 +5,8 @@
 * Needs a transient past 70 us with power-down released at 20 us, the
 * vector peak, and nodes fw, vcm (released macro) and fwr, vcmr (reference
 * macro). The reference must itself rectify within 3% or no figure is
-* printed.
+* printed. The wake-up time runs from the release to the first grid point
+* after the last one where the outputs differ by more than 2% of the peak.
 .control
 let fwdev  = v(fw) - v(vcm)
 let refdev = v(fwr) - v(vcmr)
@@ -23,6 +24,18 @@ else
   else
     let err = 100 * vecmax(diff[n0, n1]) / peak
     echo "err_pct = $&err"
+
+    * wake-up time
+    let over  = diff gt (0.02 * peak)
+    let index = over * vector(length(over))
+    let last  = vecmax(index[0, n1])
+    let n20   = floor(20u / dt + 0.5)
+    if last lt n20
+      echo "wakeup: the outputs never differ by 2% before the release, no wake_us printed"
+    else
+      let wake = 1e6 * (time[last + 1] - 20u)
+      echo "wake_us = $&wake"
+    end
   end
 end
 .endc

@@ -262,7 +262,7 @@ wakeup_case() {
 vcm   vcm   0     1.65
 vcmr  vcmr  0     1.65
 vx    in    vcm   sin(0 {amp} 50k)
-verr  e     0     pwl(0 10m 29.9u 10m 30u 0 40u 0 40.01u $error 45u $error 45.01u 0)
+verr  e     0     pwl(0 10m 29.9u 10m 30.005u 0 40u 0 40.01u $error 45u $error 45.01u 0)
 bfwr  fwr   0     v = v(vcmr) + $reference
 bfw   fw    0     v = v(vcm) + abs($X) + v(e)
 
@@ -275,9 +275,14 @@ EOF
   } > "$name.sp"
 }
 
-wakeup_case wakeup_high   "abs($X)"     1m    "err_pct 1.0 0.001"
-wakeup_case wakeup_low    "abs($X)"     -1.5m "err_pct 1.5 0.001"
-wakeup_case wakeup_badref "0.9*abs($X)" 1m    "none"
+# The 10 mV error falls through 2 mV at 29.984 us on its ramp, so the last
+# grid point outside 2 mV is 29.98 us and the wake-up time 9.99 us. A 3 mV
+# error from 40 to 45 us moves it to 25.01 us.
+wakeup_case wakeup_high     "abs($X)"     1m    "err_pct 1.0 0.001"  "wake_us 9.99 0.006"
+wakeup_case wakeup_low      "abs($X)"     -1.5m "err_pct 1.5 0.001"  "wake_us 9.99 0.006"
+wakeup_case wakeup_late     "abs($X)"     3m    "err_pct 3.0 0.001"  "wake_us 25.01 0.006"
+wakeup_case wakeup_late_neg "abs($X)"     -3m   "err_pct 3.0 0.001"  "wake_us 25.01 0.006"
+wakeup_case wakeup_badref   "0.9*abs($X)" 1m    "none"
 
 # ----------------------------------------------------------------------
 # Mirror bank gain

@@ -1,0 +1,482 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst
+.. Datasheet of the full-wave rectifier macro
+.. ----------------------------------------------------------------------
+
+=====================================================
+Precision full-wave rectifier macro, IHP SG13G2
+=====================================================
+
+1. Description
+==============
+
+The macro is a current-mode precision full-wave rectifier for the 50 kHz
+bioimpedance channel of a wrist-worn monitor. It runs from one 3.0 to 3.6 V
+supply on sg13_hv devices, takes a 20 to 150 mV peak input about a common
+mode VCM, and returns the positive half-wave (HP), the negative half-wave
+(HN) and the full wave (FW) about the same VCM at unity gain. It draws
+81 uA at 150 mV and 5 nA in power-down.
+
+.. code-block:: text
+
+    IN --[Y  ccii  X]--+-- Rin 10k -- VCM
+         FB <----------+
+                      Z --+-- PMOS steering --> A: CM1 (N) --> CM3 (P) --+--> HP   NMOS sink Io
+                          |                                             +--> FW   NMOS sink 2Io
+                          +-- NMOS steering <-- B: CM2 (P) -------------+--> FW
+                                                        +--> CM4 (N) ------> HN   PMOS source Io
+    standing: PMOS Io into A, NMOS Io out of B;  HP, HN, FW: 10k rppd to VCM
+    bias: beta multiplier, start-up, PD inverters, lines nb pb nc pc en enb
+
+A second-generation current conveyor (CCII), a two-stage Miller op-amp in
+unity feedback, holds X at IN, so the current (IN - VCM)/Rin flows through
+the 10 kohm rppd resistor Rin and is copied at Z. Two common-gate steering
+devices split that current by sign. A standing current Io of 1 uA flows
+through both steering paths at all times, so the mirrors CM1 to CM4 never
+turn off at the crossover and the dead zone stays below 2 mV. Cascoded
+sources matched to the standing current cancel Io at each output, and
+10 kohm rppd loads, matched to Rin, return each output current as a voltage
+about VCM. The gain is therefore set by a resistor ratio and by mirror
+ratios, not by any absolute value. A beta-multiplier reference with its own
+start-up circuit biases the macro, and PD cuts every bias and gates every
+mirror off.
+
+2. Pins
+=======
+
+The macro has the pins below. PD is a CMOS input on the macro's own supply.
+
+========  =========  ==========================================================
+Pin       Direction  Function
+========  =========  ==========================================================
+VDD       supply     3.0 to 3.6 V
+VSS       supply     ground
+VCM       input      common mode at VDD/2 from the channel's buffer
+IN        input      20 to 150 mV peak about VCM, from a 1 kohm source
+PD        input      high: power-down, every bias cut and every mirror gated off
+HP        output     VCM + max(IN - VCM, 0), 10 kohm output resistance
+HN        output     VCM + min(IN - VCM, 0), 10 kohm output resistance
+FW        output     VCM + abs(IN - VCM), 10 kohm output resistance
+========  =========  ==========================================================
+
+3. Electrical characteristics
+=============================
+
+Unless stated otherwise, the conditions are those of the testbenches: a
+50 kHz sine about VCM = VDD/2 through a 1 kohm source, VCM fed through
+10 ohm, 1 pF on each output, and PD low. The corners are tt (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, 0 C, worst-case passives) and fast (ff, 3.6 V,
+70 C, best-case passives). A mean error is the output's mean about VCM
+against its ideal value (2/pi of the peak for FW, 1/pi for HP and HN).
+
+3.1 Specified and project rows
+------------------------------
+
+The table holds every row of the specification and the project's own rows
+(marked P), with the worst value over the corners at which the row is
+judged. Every figure comes from the sign-off run ``make signoff`` with
+the mirror bank simulated from the extraction of its drawn layout and the
+bias cell, conveyor and resistor bank from their schematics with estimated
+wire loads. The model rows compare the model with those transistors.
+Mismatch rows give mean minus and plus three sigma of 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 22 16
+
+   * - Row
+     - Conditions
+     - Corners
+     - Worst value
+     - Limit
+   * - function_typical, FW mean error
+     - 100 mV peak
+     - tt
+     - -0.18%
+     - within 3%
+   * - function, FW mean error
+     - 100 mV peak
+     - all
+     - -0.19% (fast)
+     - within 3%
+   * - fw_mean, FW mean error
+     - 20 and 150 mV peak
+     - all
+     - -0.23% (slow, 20 mV)
+     - within 3%
+   * - deadzone, input span with FW below half its ideal value
+     - DC sweep about VCM
+     - all
+     - 0 mV
+     - 2 mV or less
+   * - offset, FW at zero input referred to the input
+     - IN at VCM, 30 samples
+     - tt
+     - -0.88 to 2.44 mV
+     - within 5 mV
+   * - lobe_match, positive against negative lobe (stretch)
+     - 150 mV peak
+     - all
+     - -0.34% (slow, fast)
+     - within 0.5%
+   * - ccii_pm, conveyor loop phase margin
+     - IN at VCM and VCM +- 150 mV
+     - all
+     - 71.6 deg (fast)
+     - 55 deg or more
+   * - startup, FW mean error after a supply ramp
+     - 1 us and 1 ms ramps, 100 mV
+     - all
+     - -0.19% (fast)
+     - within 3%
+   * - wakeup, FW against its settled waveform from 10 us after release
+     - 20 and 150 mV peak
+     - all
+     - 2.5e-5% (slow, 20 mV)
+     - 2% of the peak or less
+   * - pd_current, supply current in power-down
+     - PD high, carrier running
+     - fast
+     - 4.8 nA
+     - 200 nA or less
+   * - idd_active, supply current
+     - 150 mV peak
+     - tt
+     - 81.4 uA
+     - 120 uA or less
+   * - model_agreement, model's mean FW against the transistors'
+     - 20 and 150 mV peak
+     - tt
+     - 0.21% (20 mV)
+     - within 2%
+   * - hp_mean, HP mean error (P)
+     - 100 mV peak
+     - all
+     - -0.30% (fast)
+     - within 3%
+   * - hn_mean, HN mean error (P)
+     - 100 mV peak
+     - all
+     - -0.08% (fast)
+     - within 3%
+   * - hp_wrong, HP's share of area in the negative half-periods (P)
+     - 100 mV peak
+     - all
+     - 0.13% (slow)
+     - 5% or less
+   * - hn_wrong, HN's share of area in the positive half-periods (P)
+     - 100 mV peak
+     - all
+     - 0.12% (slow)
+     - 5% or less
+   * - offset_extremes, as offset (P)
+     - IN at VCM, 30 samples
+     - slow, fast
+     - -0.92 to 2.46 mV (slow)
+     - within 5 mV
+   * - fw_mean_mismatch, FW mean error under mismatch (P, stretch)
+     - 20 mV peak, 30 samples
+     - tt
+     - -5.01% to 5.81%, missed
+     - within 3%
+   * - steer_leak, current through both steering devices (P)
+     - IN at VCM
+     - all
+     - 6.4 nA (fast)
+     - 10 nA or less
+   * - ccii_pm_peak, as ccii_pm at VCM +- 150 mV (P)
+     - IN at VCM +- 150 mV
+     - all
+     - 71.6 deg (fast)
+     - 55 deg or more
+   * - wake_time, time from release to FW within 2% of the peak (P)
+     - 20 and 150 mV peak
+     - all
+     - 5.02 us (slow, 20 mV)
+     - 10 us or less
+   * - model_e_fw, model's standing-current error at FW (P)
+     - DC sweep, 3 to 10 mV each side
+     - tt
+     - 0.0015 mV
+     - within 0.05 mV
+   * - fw_gain, the mirror bank's FW current gain error (mirror bank)
+     - -17 to 17 uA into Z
+     - all
+     - -0.13% (slow)
+     - within 1%
+
+The stretch row fw_mean_mismatch is missed. The specification holds the FW
+mean on nominal devices, where it is met at every corner with a margin of
+more than 2.7 points. Section 3.2 gives the spread behind the miss.
+
+3.2 Mismatch spread
+-------------------
+
+The specification asks for nominal devices except in the offset rows, but
+mismatch moves the small-signal figures by far more than the corners do.
+The table gives the spread over 30 samples at tt, from ``signoff sim
+bench/datasheet.toml rectify --corner tt --samples 30 --at amp=0.02,0.15``
+and ``signoff sim bench/datasheet.toml deadzone --corner tt --samples 30``
+(extracted mirror bank), tabulated by ``scripts/spread_table.py``.
+
+======================  =======  ========  =======  ==================  ==================
+Figure                  Peak     Mean      Sigma    Mean -+ 3 sigma     Samples, range
+======================  =======  ========  =======  ==================  ==================
+FW mean error (%)       20 mV    0.40      1.80     -5.01 to 5.81       -3.62 to 3.05
+FW mean error (%)       150 mV   -0.04     0.43     -1.34 to 1.26       -1.11 to 0.66
+HP mean error (%)       20 mV    -1.70     7.50     -24.2 to 20.8       -17.2 to 9.42
+HP mean error (%)       150 mV   -0.42     1.20     -4.02 to 3.17       -2.71 to 1.29
+HN mean error (%)       20 mV    1.72      7.43     -20.6 to 24.0       -11.6 to 18.2
+HN mean error (%)       150 mV   0.20      1.23     -3.49 to 3.89       -2.47 to 2.84
+Lobe match (%)          20 mV    -3.88     13.1     -43.1 to 35.3       -37.7 to 14.7
+Lobe match (%)          150 mV   -0.81     1.95     -6.67 to 5.04       -5.71 to 2.37
+Dead zone (mV)          DC       0.85      0.79     0 to 3.21           0 to 3.04
+======================  =======  ========  =======  ==================  ==================
+
+The half-wave means and the lobe match follow the conveyor's input offset
+to first order, because an offset os moves HP's mean by about os/2 and HN's
+by the opposite amount, while FW's mean moves only by os squared over the
+peak. HP's sigma of 7.5% at 20 mV, 0.48 mV of its 6.4 mV mean, is the os/2
+of an input offset sigma of about 1 mV. A user who needs the half-waves or the lobe match
+at small inputs must trim the offset. FW's own spread at 20 mV comes mostly
+from the standing-current residue, 17.5 nA sigma at FW (design notes,
+section 3.5).
+
+3.3 Noise
+---------
+
+The noise figures are estimates from a small-signal .noise analysis with
+IN held 50 mV above and below VCM, so that one lobe conducts, because
+ngspice has no periodic noise analysis. They come from ``signoff sim
+bench/datasheet.toml noise --corner C`` (extracted mirror bank). The
+envelope band is 1 Hz to 1 kHz of FW itself, and the carrier band, 49 to
+51 kHz, is what rectification folds into that envelope band.
+
+=============================================  ===========  ===========  ===========
+Figure at FW, positive / negative lobe         tt           slow         fast
+=============================================  ===========  ===========  ===========
+Density at 1 kHz (nV/rtHz)                     93.8 / 86.0  94.3 / 86.0  94.9 / 87.7
+Density at 50 kHz (nV/rtHz)                    36.6 / 34.8  37.1 / 35.1  36.7 / 35.0
+Integral, 1 Hz to 1 kHz (uV rms)               8.10 / 7.36  8.15 / 7.36  8.19 / 7.51
+Integral, 49 to 51 kHz (uV rms)                1.64 / 1.56  1.66 / 1.57  1.64 / 1.57
+FW load alone at 1 kHz (nV/rtHz)               12.9 / 12.9  12.9 / 12.9  13.1 / 13.1
+=============================================  ===========  ===========  ===========
+
+The rppd resistors make noise in the analysis: the FW load's four units
+give together the 4kTR density of 10 kohm, and the deck prints no figure if
+they give less than half of it. At 1 kHz the conveyor's input pair is 41 to
+49% of the total, as flicker noise, and the FW load and Rin are 1.9% each.
+No contribution of any device was negative or undefined at any corner
+(every term at 1 kHz and 50 kHz listed from the noise runs' records and
+read by a scratch script outside the project, which CI does not run).
+
+3.4 Supply rejection
+--------------------
+
+Supply rejection is the gain from a small sine on VDD to FW about VCM, from
+.ac with IN held 50 mV above and below VCM and VCM fed from its own source.
+The figures come from ``signoff sim bench/datasheet.toml psrr --corner C``
+(extracted mirror bank). A gain of -65 dB is 65 dB of rejection.
+
+=========================  ===============  ===============  ===============
+Gain VDD to FW (dB)        tt               slow             fast
+=========================  ===============  ===============  ===============
+100 Hz, +50 / -50 mV       -114.4 / -93.1   -117.5 / -99.2   -119.6 / -82.6
+50 kHz, +50 / -50 mV       -64.7 / -54.6    -64.3 / -53.8    -65.5 / -55.7
+1 MHz, +50 / -50 mV        -27.6 / -31.6    -26.0 / -30.8    -29.5 / -32.2
+=========================  ===============  ===============  ===============
+
+The negative lobe rejects less at low frequency, down to 82.6 dB at fast.
+At 1 MHz the rejection is only 26 to 32 dB, so supply ripple at and above
+1 MHz must be filtered before the macro.
+
+4. Typical curves
+=================
+
+Every curve is made by ``make curves`` from runs of ``bench/datasheet.toml``
+at tt (3.3 V, 27 C) with the mirror bank extracted, and is plotted by
+``scripts/plot_curves.py``.
+
+.. figure:: plots/waves.png
+
+   FW, HP and HN about VCM over two settled periods at 20 and 150 mV peak,
+   50 kHz, input dashed (``bench/curves/waves.sp``).
+
+.. figure:: plots/transfer.png
+
+   DC transfer of FW, HP and HN against IN - VCM from -20 to +20 mV, and the
+   crossover from -3 to +3 mV (``bench/curves/transfer.sp``). FW bottoms
+   out 0.09 mV above VCM at zero input, held up by the steering
+   through-current, and the crossover is rounded over about +-0.3 mV.
+
+.. figure:: plots/sweep.png
+
+   Mean FW error against input peak at 50 kHz and against frequency at
+   100 mV peak, from the model with the parameters of its tt block runs, and
+   one transistor point of each sweep (sweep bench, ``model/sweep.py``).
+
+.. figure:: plots/release.png
+
+   FW about VCM as PD falls at 20 us, at 150 and 20 mV peak, abs(IN - VCM)
+   dashed (``bench/curves/release.sp``). Section 5 describes the excursion
+   before FW settles.
+
+.. figure:: plots/mirror_bank.png
+
+   The drawn mirror bank, 134 um by 254 um (``make
+   doc/plots/mirror_bank.png`` from ``make layout``).
+
+5. Power-down and wake-up
+=========================
+
+PD high cuts the reference, every bias line and every mirror gate, and
+clamps the steering nodes, so all three outputs sit at VCM through their
+loads. The supply current in power-down is 4.8 nA at the fast corner with
+the carrier running (pd_current row). PD should be driven rail to rail by
+CMOS logic on the macro's supply. The switching levels below come from DC
+sweeps of PD with IN at VCM (``signoff sim bench/datasheet.toml pd_levels
+--corner C``, extracted mirror bank). The macro enters power-down when the
+supply current falls to 10% of its awake value on the rising sweep, and
+wakes when it returns to 90% on the falling sweep.
+
+==================================  ======  ======  ======
+Figure                              slow    tt      fast
+==================================  ======  ======  ======
+Awake current, IN at VCM (uA)       36.5    44.4    57.0
+PD level that powers down (V)       2.05    2.40    2.75
+PD level that wakes (V)             1.56    1.84    2.08
+==================================  ======  ======  ======
+
+A PD level below 0.3 VDD or above 0.8 VDD therefore has a margin at every
+corner.
+
+The wake-up time is the time after PD falls from which FW stays within 2%
+of the input peak of its settled waveform, read by the wakeup bench against
+a second macro that never powers down (sign-off run, wake_time row).
+
+=================  ======  ======  ======
+Wake-up time (us)  slow    tt      fast
+=================  ======  ======  ======
+20 mV peak         5.02    3.61    2.25
+150 mV peak        3.72    3.02    2.37
+=================  ======  ======  ======
+
+The outputs are not valid before the wake-up time. About 0.9 us after PD
+falls FW sags to about 19 mV below VCM, and then, 2.0 to 3.4 us after the
+release depending on the corner, it jumps 99 to 138 mV above abs(IN - VCM)
+for about 0.3 us, at any input (release and glitch benches, extracted
+mirror bank). The conveyor wakes before the mirror bank's cascode lines,
+and the charge that it puts on the steering node is released into FW once
+they are up (design notes, section 3.10). A downstream filter or converter
+should ignore the outputs for 6 us after PD falls.
+
+6. Integration
+==============
+
+The macro expects the following around it.
+
+- VCM must come from a buffer with 10 ohm or less output impedance up to
+  1 MHz. It carries the currents of the four 10 kohm resistors, up to about
+  45 uA at a 150 mV peak, so 10 ohm moves VCM by 0.45 mV against the input
+  source. The outputs are referred to the VCM pin.
+- IN is a MOS gate and was tested from a 1 kohm source.
+- Each output has a 10 kohm output resistance to VCM, so a resistive load
+  R to VCM scales that output by R/(R + 10 kohm): 1 Mohm costs 1%. Loads of
+  1 pF were tested. A capacitive load C adds a pole at 1/(2 pi 10 kohm C),
+  which does not move the mean of a settled output.
+- PD is driven by CMOS logic on VDD (section 5).
+- The drawn part is the mirror bank, 33,969 um2 (134 um by 254 um), with
+  2,694 fF of extracted wiring capacitance. It passes the kit's DRC and LVS
+  (``signoff run signoff/mirror_bank.toml``).
+- The bias cell, the conveyor and the resistor bank are not drawn yet. They
+  are simulated from their schematics with estimated wire loads of 15 to
+  40 fF on each net between the cells and a few femtofarads inside them.
+
+7. Model
+========
+
+``model/rectifier.sv`` is a timed real-number SystemVerilog module with the
+macro's pins (VIN, VCM, HP, HN, FW as real, PD as logic) for chip-level
+simulation. With x = VIN - VCM - os, every 1 ns its outputs move towards
+
+- FW = VCM + G abs(x) + e_FW
+- HP = VCM + G max(x, 0) + e_HP
+- HN = VCM + G min(x, 0) + e_HN
+
+through one pole of time constant tau. They are held at VCM while PD is
+high and for the power-up delay t_wake after PD falls. It compiles with
+``iverilog -g2012 -Wall`` without a warning.
+
+The parameters come from the model bench of ``signoff/rectifier.toml``
+(``model/characterise.py``), which runs the whole macro at the corner being
+judged with the mirror bank extracted. G, os and e_FW are fitted to
+FW = G abs(x - os) + e over 3 to 10 mV of each side of a DC sweep, where one
+lobe conducts. e_HP and e_HN are the half-waves' levels over 3 to 10 mV on
+their non-conducting side. tau comes from the slower lobe's -3 dB frequency
+in .ac at IN = VCM +- 50 mV, and t_wake from a 50 kHz transient with PD
+released at 20 us, as the time from which FW stays within 2% of the peak of
+its last period. The same transient's mean FW over 60 to 100 us is compared
+with the model's, run in Icarus with the same stimulus. The tt column comes
+from the sign-off run, and slow and fast from ``signoff sim
+bench/datasheet.toml model --corner C --at amp=0.02,0.15``.
+
+===========================================  =========  =========  =========
+Parameter or figure                          slow       tt         fast
+===========================================  =========  =========  =========
+G                                            0.99984    0.99980    0.99968
+os (mV)                                      0.0036     0.0058     0.0140
+e_FW (mV)                                    -0.0008    0.0015     0.0094
+e_HP (mV)                                    0.0015     0.0029     0.0106
+e_HN (mV)                                    0.0030     0.0033     0.0062
+tau (ns)                                     48.7       46.0       44.0
+t_wake at 20 / 150 mV (us)                   5.16/3.75  3.60/3.02  2.22/2.33
+Agreement at 20 mV (%)                       0.21       0.21       0.22
+Agreement at 150 mV (%)                      0.15       0.15       0.17
+===========================================  =========  =========  =========
+
+The model agrees with the transistors within 0.22% at 20 and 150 mV at
+every corner, against the specification's 2% at tt. Its output reaches its
+2% band about 0.18 us after t_wake, four time constants later than the
+transistors, so it is slightly late on waking. It has no crossover
+rounding, no steering through-current and no loss of loop gain at high
+frequency. At 1 mV peak the transistors read +1.38% against the model's
++0.23%, and at 500 kHz +2.09% against -0.02% (sweep bench, tt, 100 mV for
+the frequency point), so the model should not be used below about 5 mV or
+above the 50 kHz carrier's neighbourhood without that margin. It also has
+no wake-up excursion (section 5).
+
+8. Verification
+===============
+
+``.ci/run`` builds the layout from source and runs ``make check`` (the
+known-answer cases of every measurement, the layout rule cases, the model's
+fit, stimulus and record tests) and then ``signoff run`` on both
+configurations. ``signoff run signoff/mirror_bank.toml`` checks the drawn
+mirror bank's DRC and LVS and its own row, and ``signoff run
+signoff/rectifier.toml`` runs every row of section 3.1 at its corners on
+the macro with the mirror bank extracted.
+
+Each row is judged at tt, slow and fast unless it names fewer. The offset
+rows run 30 mismatch samples with fixed seeds. The eight corner crossings
+that the specification's ranges allow (slow process at high supply, fast
+process at low supply, the skewed processes at both temperatures, and
+passives against transistors) were run once with ``make crossings``, before
+the model and wake_time rows existed. Every row was met at every crossing
+except the stretch lobe_match at ff_res_high with a 20 mV input, -0.58%
+(design notes, section 6).
+
+The planted faults below are patches that signoff applies to a copy of the
+project. Each is caught by the check named.
+
+================================  ==============================================  ==========================
+Fault                             Slip                                            Caught by
+================================  ==============================================  ==========================
+cancel_sink                       FW's 2Io cancellation sink drawn as Io          function_typical
+cancel_sink_model                 the same slip                                   model_e_fw (model)
+startup_gate                      start-up device gated from its off rail         startup
+layout_fingers                    a cancellation source drawn with half fingers   LVS of the mirror bank
+================================  ==============================================  ==========================
+
+``signoff/pending`` lists what is still open, and CI prints it. It holds
+one row, the stretch row fw_mean_mismatch, missed at -5.01% to 5.81%
+against 3% (section 3.2).

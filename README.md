@@ -41,8 +41,10 @@ conveyor and resistor bank from their schematics with estimated wire loads
 are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives) and
 fast (ff, 3.6 V, 70 C, best-case passives). A mismatch row gives mean minus
 and plus three sigma of its 30 samples. `scripts/results_table.py` lists
-these figures from the run's own tables. None is from the model, which does
-not exist yet.
+these figures from the run's own tables. The model rows compare the
+real-number model with those transistors at tt. The datasheet
+(doc/datasheet.rst) gives the conditions, the mismatch spread, noise, supply
+rejection, power-down levels, the model's parameters and the typical curves.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -57,7 +59,7 @@ not exist yet.
 | wakeup at 20 / 150 mV | wakeup | 2% or less | 2.4e-7% / 4.1e-8% | 2.5e-5% / 7.9e-6% | 2.1e-7% / 4.8e-8% |
 | pd_current | powerdown | 200 nA or less | | | 4.8 nA |
 | idd_active at 150 mV | rectify | 120 uA or less | 81.4 uA | | |
-| model_agreement | model | within 2% | not built | | |
+| model_agreement at 20 / 150 mV | model | within 2% | 0.21% / 0.15% | | |
 | hp_mean at 100 mV (project) | rectify | within 3% | -0.28% | -0.26% | -0.30% |
 | hn_mean at 100 mV (project) | rectify | within 3% | -0.06% | -0.06% | -0.08% |
 | hp_wrong, HP's share in the negative half-periods (project) | rectify | 5% or less | 0.12% | 0.13% | 0.12% |
@@ -66,14 +68,18 @@ not exist yet.
 | fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -5.01% to 5.81%, missed | | |
 | steer_leak at IN = VCM (project) | steer | 10 nA or less | 4.3 nA | 2.8 nA | 6.4 nA |
 | ccii_pm_peak, IN at VCM +- 150 mV (project) | loop | 55 deg or more | 72.9 deg | 74.2 deg | 71.6 deg |
+| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 3.61 / 3.02 us | 5.02 / 3.72 us | 2.25 / 2.37 us |
+| model_e_fw, the model's standing-current error at FW (project) | model | within 0.05 mV | 0.0015 mV | | |
 | fw_gain, the bank's FW current gain error (mirror bank) | bank | within 1% | 0.03% | -0.13% | 0.01% |
 
 The drawn mirror bank is 33,969 um2 (134 um by 254 um) and carries 2,694 fF
 of wiring capacitance, and it passes the kit's DRC and LVS (`signoff run
-signoff/mirror_bank.toml`, SIGNOFF PASS). The rectifier configuration ends
-SIGNOFF OPEN, with model_agreement the one failing row, listed in
-`signoff/pending`. The three planted faults are caught: cancel_sink by
-function_typical, startup_gate by startup, and layout_fingers by LVS.
+signoff/mirror_bank.toml`, SIGNOFF PASS). Every binding row of the
+rectifier configuration is met, so it ends SIGNOFF PASS, with one stretch
+row missed. The four planted faults are caught: cancel_sink by
+function_typical, the same slip (cancel_sink_model) by the model's
+standing-current error model_e_fw, which it moves to 9.98 mV, startup_gate
+by startup, and layout_fingers by LVS.
 
 The stretch row fw_mean_mismatch is missed. At 20 mV the FW mean is
 12.7 mV, and the standing-current residue alone has a sigma of 17.5 nA at
@@ -87,10 +93,12 @@ The dead zone reads 0 mV because FW stays above half its ideal value at every
 slightly above VCM at zero input, more than the systematic offset takes
 away. The wake-up error is that small because the released macro has settled
 completely within a few microseconds of PD falling, and from then on both
-macros follow the same equations. `signoff/pending` lists what is still to
-come: the real-number model and its row, and the datasheet. The corner
-crossings were run once with `make crossings`; design notes section 6 holds
-the table.
+macros follow the same equations. Before that, FW makes an excursion of up
+to 138 mV (datasheet section 5, design notes section 3.10), so the outputs
+are valid only after the wake-up time. `signoff/pending` holds only the
+missed stretch row. The corner crossings were run once with `make
+crossings`, before the model and wake_time rows existed; design notes
+section 6 holds the table.
 
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
@@ -134,23 +142,30 @@ also drawn, by a script that places the kit's PCells.
 | bench/crossings.toml | the corner crossings and the block benches, outside CI |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | known-answer cases of the measurements, the rule-check cases, and the planted faults in tests/faults |
-| scripts/ | the crossings run, the layout and demo plots, the residue split and the results table |
-| doc/ | review record and design notes |
+| scripts/ | the crossings and curve runs, the plots, the residue split, the mismatch spread table and the results table |
+| model/rectifier.sv | timed real-number model of the macro, for chip-level simulation |
+| model/rectifier_tb.sv | the model's sine stimulus and output record |
+| model/characterise.py | the model bench: block runs for the model's parameters, then the model against the transistors |
+| model/measure.py | the fit and waveform measurements that the model bench and sweeps share |
+| model/sweep.py | model sweeps of level and frequency with one transistor point each, outside CI |
+| bench/datasheet.toml | the datasheet's benches (noise, supply rejection, PD levels, curves, sweeps), outside CI |
+| doc/ | datasheet, review record and design notes |
 
 ## 4. Building and testing
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
-under `PDK_ROOT`, Python 3, a Python with KLayout's module (`PYTHON_EXE`, or
-PyPI's klayout) and `signoff`, the sign-off command installed on the design
+under `PDK_ROOT`, Python 3, Icarus Verilog (iverilog and vvp), a Python with
+KLayout's module (`PYTHON_EXE`, or PyPI's klayout) and `signoff`, the sign-off command installed on the design
 machines. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: known-answer cases of every measurement, the rule-check cases, and a read of each configuration |
+| `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the model's tests, and a read of each configuration |
 | `make layout` | draws the mirror bank to build/gds/mirror_bank.gds, checking its own two rules as it draws |
 | `make signoff` | `signoff run` whole on each configuration in signoff/ |
 | `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 9 minutes) |
+| `make curves` | the datasheet's curves and model sweeps at tt, outside CI (about 6 minutes) |
 | `make demo` | the rectify bench at tt and 100 mV peak, plotted to doc/plots/rectify_tt.png |
 | `make doc/plots/mirror_bank.png` | the layout plot |
 | `.ci/run` | what CI runs: `make check`, `make layout`, the pending list, then `signoff run` on every configuration |
