@@ -367,8 +367,10 @@ release depending on the corner, it jumps 99 to 138 mV above abs(IN - VCM)
 for about 0.3 us, at any input (release and glitch benches, extracted
 mirror bank). The conveyor wakes before the mirror bank's cascode lines,
 and the charge that it puts on the steering node is released into FW once
-they are up (design notes, section 3.10). A downstream filter or converter
-should ignore the outputs for 6 us after PD falls.
+they are up (design notes, section 3.10). A sampling converter should
+ignore the outputs for 6 us after PD falls. A continuous-time envelope
+filter integrates the excursion, so it should be held in reset for those
+6 us, or its output ignored until its own settling time has passed as well.
 
 6. Integration
 ==============
@@ -434,6 +436,22 @@ Agreement at 20 mV (%)                       0.21       0.21       0.22
 Agreement at 150 mV (%)                      0.15       0.15       0.17
 ===========================================  =========  =========  =========
 
+The sweep bench (``make curves``, tt) gives the model's mean FW error
+against the input peak and the frequency. One point of each sweep was run
+on the transistors.
+
+===========================  ==================  ========================
+Input                        Model, error (%)    Transistors, error (%)
+===========================  ==================  ========================
+1 mV peak, 50 kHz            0.225               1.376
+2 mV peak, 50 kHz            0.102
+5 mV peak, 50 kHz            0.029
+10 mV peak, 50 kHz           0.005
+20 to 300 mV peak, 50 kHz    -0.007 to -0.019
+100 mV peak, 5 to 200 kHz    -0.017
+100 mV peak, 500 kHz         -0.017              2.094
+===========================  ==================  ========================
+
 The model agrees with the transistors within 0.22% at 20 and 150 mV at
 every corner, against the specification's 2% at tt. Its output reaches its
 2% band about 0.18 us after t_wake, four time constants later than the
@@ -441,9 +459,11 @@ transistors, so it is slightly late on waking. It has no crossover
 rounding, no steering through-current and no loss of loop gain at high
 frequency. At 1 mV peak the transistors read +1.38% against the model's
 +0.23%, and at 500 kHz +2.09% against -0.02% (sweep bench, tt, 100 mV for
-the frequency point), so the model should not be used below about 5 mV or
-above the 50 kHz carrier's neighbourhood without that margin. It also has
-no wake-up excursion (section 5).
+the frequency point). No transistor run was made between those points and
+the specified 20 to 150 mV at 50 kHz, so the model's error there is not
+known, and below 20 mV or far from 50 kHz it should be used with a margin
+of at least those differences. It also has no wake-up excursion
+(section 5).
 
 8. Verification
 ===============

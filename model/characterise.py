@@ -18,6 +18,8 @@ import os
 import subprocess
 import sys
 
+# The bench writes nothing outside its run folder, no bytecode cache either.
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 

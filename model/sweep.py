@@ -16,6 +16,7 @@ import math
 import os
 import sys
 
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterise  # noqa: E402
 import measure  # noqa: E402

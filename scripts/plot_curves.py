@@ -70,6 +70,13 @@ def peak_mv(traces):
     return round(numpy.max(numpy.abs(deviation(traces, "in"))))
 
 
+def label(plot, title, xlabel, ylabel):
+    plot.set_title(title, fontsize=9)
+    plot.set_xlabel(xlabel)
+    plot.set_ylabel(ylabel)
+    plot.grid(True, linewidth=0.3)
+
+
 def shared_legend(figure, plot):
     figure.legend(*plot.get_legend_handles_labels(), loc="lower center", ncol=4, fontsize=8, frameon=False)
 
@@ -89,10 +96,7 @@ def waves(figure, paths):
             plot.plot(time, deviation(traces, node), color=color, linewidth=1.2, label=name)
         plot.plot(time, deviation(traces, "in"), label="IN", **INPUT_STYLE)
         plot.set_xlim(60, 100)
-        plot.set_title(f"{peak_mv(traces)} mV peak at 50 kHz", fontsize=9)
-        plot.set_xlabel("time (us)")
-        plot.set_ylabel("output - VCM (mV)")
-        plot.grid(True, linewidth=0.3)
+        label(plot, f"{peak_mv(traces)} mV peak at 50 kHz", "time (us)", "output - VCM (mV)")
     shared_legend(figure, plot)
     return "Output waveforms"
 
@@ -111,10 +115,7 @@ def transfer(figure, paths):
             plot.plot(input_mv[near], values[near], color=color, linewidth=1.2, label=name)
         plot.plot(input_mv[near], input_mv[near], label="IN", **INPUT_STYLE)
         plot.set_xlim(-span, span)
-        plot.set_title(f"IN - VCM from -{span} to +{span} mV", fontsize=9)
-        plot.set_xlabel("IN - VCM (mV)")
-        plot.set_ylabel("output - VCM (mV)")
-        plot.grid(True, linewidth=0.3)
+        label(plot, f"IN - VCM from -{span} to +{span} mV", "IN - VCM (mV)", "output - VCM (mV)")
     shared_legend(figure, plot)
     return "DC transfer around zero input"
 
@@ -141,10 +142,7 @@ def release(figure, paths):
         plot.annotate("PD falls", (edge, 1), xycoords=("data", "axes fraction"),
                       xytext=(3, -12), textcoords="offset points", fontsize=8)
         plot.set_xlim(15, 45)
-        plot.set_title(f"{peak_mv(traces)} mV peak at 50 kHz", fontsize=9)
-        plot.set_xlabel("time (us)")
-        plot.set_ylabel("FW - VCM (mV)")
-        plot.grid(True, linewidth=0.3)
+        label(plot, f"{peak_mv(traces)} mV peak at 50 kHz", "time (us)", "FW - VCM (mV)")
     plot.legend(loc="upper right", fontsize=8)
     return "FW as power-down is released"
 
