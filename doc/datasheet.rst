@@ -230,17 +230,20 @@ HN mean error (%)       20 mV    1.72      7.43     -20.6 to 24.0       -11.6 to
 HN mean error (%)       150 mV   0.20      1.23     -3.49 to 3.89       -2.47 to 2.84
 Lobe match (%)          20 mV    -3.88     13.1     -43.1 to 35.3       -37.7 to 14.7
 Lobe match (%)          150 mV   -0.81     1.95     -6.67 to 5.04       -5.71 to 2.37
-Dead zone (mV)          DC       0.85      0.79     0 to 3.21           0 to 3.04
+Dead zone (mV)          DC       0.85      0.79     -1.51 to 3.21       0 to 3.04
 ======================  =======  ========  =======  ==================  ==================
 
 The half-wave means and the lobe match follow the conveyor's input offset
 to first order, because an offset os moves HP's mean by about os/2 and HN's
 by the opposite amount, while FW's mean moves only by os squared over the
 peak. HP's sigma of 7.5% at 20 mV, 0.48 mV of its 6.4 mV mean, is the os/2
-of an input offset sigma of about 1 mV. A user who needs the half-waves or the lobe match
-at small inputs must trim the offset. FW's own spread at 20 mV comes mostly
-from the standing-current residue, 17.5 nA sigma at FW (design notes,
-section 3.5).
+of an input offset sigma of about 1 mV. A user who needs the half-waves or
+the lobe match at small inputs must trim the offset. FW's own spread at
+20 mV comes mostly from the standing-current residue, 17.5 nA sigma at FW
+(design notes, section 3.5). The dead zone, which the specification holds
+to 2 mV on nominal devices, exceeds 2 mV in 2 of the 30 samples. The span
+is never below 0, so its distribution is not normal and mean minus 3 sigma
+means little.
 
 3.3 Noise
 ---------
@@ -477,7 +480,7 @@ signoff/rectifier.toml`` runs every row of section 3.1 at its corners on
 the macro with the mirror bank extracted.
 
 Each row is judged at tt, slow and fast unless it names fewer. The offset
-rows run 30 mismatch samples with fixed seeds. The eight corner crossings
+rows and fw_mean_mismatch run 30 mismatch samples with fixed seeds. The eight corner crossings
 that the specification's ranges allow (slow process at high supply, fast
 process at low supply, the skewed processes at both temperatures, and
 passives against transistors) were run once with ``make crossings``, before
