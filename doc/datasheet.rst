@@ -383,7 +383,9 @@ The macro expects the following around it.
 - VCM must come from a buffer with 10 ohm or less output impedance up to
   1 MHz. It carries the currents of the four 10 kohm resistors, up to about
   45 uA at a 150 mV peak, so 10 ohm moves VCM by 0.45 mV against the input
-  source. The outputs are referred to the VCM pin.
+  source (the input's peaks read 149.55 and -149.85 mV about the VCM pin in
+  the waves bench at tt, extracted mirror bank). The outputs are referred to
+  the VCM pin.
 - IN is a MOS gate and was tested from a 1 kohm source.
 - Each output has a 10 kohm output resistance to VCM, so a resistive load
   R to VCM scales that output by R/(R + 10 kohm): 1 Mohm costs 1%. Loads of
@@ -457,8 +459,9 @@ Input                        Model, error (%)    Transistors, error (%)
 
 The model agrees with the transistors within 0.22% at 20 and 150 mV at
 every corner, against the specification's 2% at tt. Its output reaches its
-2% band about 0.18 us after t_wake, four time constants later than the
-transistors, so it is slightly late on waking. It has no crossover
+2% band 0.15 to 0.19 us after t_wake, about four time constants later than
+the transistors, so it is slightly late on waking (model bench, model_wake_us
+against wake_us). It has no crossover
 rounding, no steering through-current and no loss of loop gain at high
 frequency. At 1 mV peak the transistors read +1.38% against the model's
 +0.23%, and at 500 kHz +2.09% against -0.02% (sweep bench, tt, 100 mV for

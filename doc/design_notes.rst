@@ -387,6 +387,18 @@ deletes it after loading, so the other build found it gone. The fault was
 reported as a failed build, not a catch. The Makefile now gives every
 layout build its own temporary folder under build/tmp.
 
+4.7 Two new testbench measures that read wrong at first
+-------------------------------------------------------
+
+The first PD level bench (``bench/pd_levels.sp``) also printed the supply
+current at the first point of its falling sweep, with PD at VDD, and read
+-28 uA. That point is the first of a DC sweep, which can be off the line
+(section 4.4). The figure was dropped, since the pd_current row holds the
+power-down current from a transient. Two known-answer cases of the
+wake-up time first put the end of their error ramp exactly on the 2 mV
+band at a grid point, so the measure read 9.98 us or 9.99 us by rounding.
+The ramp now crosses the band between grid points, at 29.984 us.
+
 5. Departures from the plan
 ===========================
 
@@ -701,7 +713,9 @@ the outputs at exactly VCM until the delay has passed.
 
 The first characterisation released PD at 10 us, where the 50 kHz input
 turns negative, and read a power-up delay of 2.83 us. The wakeup bench
-releases PD at 20 us on a rising input and read 3.61 us, because the time
+releases PD at 20 us on a rising input and read 3.61 us (``signoff sim
+signoff/rectifier.toml wakeup --corner tt --at amp=0.02``, extracted mirror
+bank), because the time
 at which FW enters its 2% band depends on the input's phase at the
 release. The characterisation now releases PD at 20 us, like the wakeup
 bench, and reads 3.60 us at 20 mV.
