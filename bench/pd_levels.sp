@@ -23,21 +23,25 @@ cfw   fw    0     1p
 
 * The sweep up starts awake and the sweep down starts asleep, so each
 * reads the PD level at which the macro leaves the state it is in. The
-* levels are taken at 10% and 90% of the awake supply current.
+* state is read from en, enb and the current of the reference's diode,
+* which is probed on the bias cell's schematic.
 .option reltol=1e-4
 .control
+save v(pd) v(xdut.xcore.en) v(xdut.xcore.enb) @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
+
 dc vpd 0 $&vmax 5m
-let isup     = -i(vdd)
-let awake    = isup[0]
-let off      = 0.1 * awake
-let on       = 0.9 * awake
-let awake_ua = 1e6 * awake
-set on_level = "$&on"
-echo "awake_ua = $&awake_ua"
-meas dc pd_off_v when isup=off fall=1
+set up_plot = $curplot
+let level = v(pd)
+let en    = v(xdut.xcore.en)
+let enb   = v(xdut.xcore.enb)
+let iref  = @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
 
 dc vpd $&vmax 0 -5m
-let isup = -i(vdd)
-meas dc pd_on_v when isup=$on_level rise=1
+set down_plot = $curplot
+let level = v(pd)
+let en    = v(xdut.xcore.en)
+let enb   = v(xdut.xcore.enb)
+let iref  = @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
 .endc
+.include bench/measure/pd_levels.inc
 .end
