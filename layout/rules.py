@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
 # rules.py
-# Latch-up reach and wide-metal spacing on drawn shapes
+# Latch-up reach to contacted substrate ties
 # ----------------------------------------------------------------------
-# The kit's DRC deck stays the sign-off. These two rules are measured
-# again here while the layout is drawn.
+# The kit's DRC deck stays the sign-off and holds every spacing rule.
+# Its LU.b flags only an N+ area with no tie within reach anywhere, so
+# the reach of every part of N+ is measured here while the layout is
+# drawn.
 
 import math
 import sys
@@ -12,49 +14,27 @@ import sys
 import klayout.db as db
 
 # ----------------------------------------------------------------------
-# Layers and rules
+# Layers and rule
 # ----------------------------------------------------------------------
 
 LAYERS = {
-    "Activ":     (1, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
+    "Activ":  (1, 0),
+    "Cont":   (6, 0),
+    "Metal1": (8, 0),
+    "pSD":    (14, 0),
+    "NWell":  (31, 0),
 }
 
-# Space beside a line wider than the width, where the two run side by
-# side for more than the run. Lengths in um.
-WIDE_SPACING = [
-    # rule      layer        width   run    space
-    ("M1.e",   "Metal1",     0.30,   1.0,   0.22),
-    ("M1.f",   "Metal1",    10.00,  10.0,   0.60),
-    ("M2.e",   "Metal2",     0.39,   1.0,   0.24),
-    ("M2.f",   "Metal2",    10.00,  10.0,   0.60),
-    ("M3.e",   "Metal3",     0.39,   1.0,   0.24),
-    ("M3.f",   "Metal3",    10.00,  10.0,   0.60),
-    ("M4.e",   "Metal4",     0.39,   1.0,   0.24),
-    ("M4.f",   "Metal4",    10.00,  10.0,   0.60),
-    ("M5.e",   "Metal5",     0.39,   1.0,   0.24),
-    ("M5.f",   "Metal5",    10.00,  10.0,   0.60),
-    ("TM2.bR", "TopMetal2",  5.00,  50.0,   5.00),
-]
-
 # Every part of N+ Activ outside NWell lies within this reach of a
-# substrate tie (P+ Activ outside NWell). The kit's deck passes an N+
-# area that comes within reach anywhere, so a tall device can pass
-# there and fail here.
+# substrate tie. A tie is P+ Activ outside NWell that holds a contact
+# under Metal1, so a floating P+ island is not one.
 LATCHUP_RULE = "LU.b"
 LATCHUP_REACH = 20.0
 REACH_SIDES = 128
 
 
 # ----------------------------------------------------------------------
-# Measurements
+# Measurement
 # ----------------------------------------------------------------------
 
 def region(layout, cell, name):
@@ -77,47 +57,36 @@ def reach_polygon(radius):
     return db.Polygon(points)
 
 
+def substrate_ties(layout, cell):
+    activ = region(layout, cell, "Activ")
+    psd = region(layout, cell, "pSD")
+    nwell = region(layout, cell, "NWell")
+    pplus = (activ & psd) - nwell
+    contacts = region(layout, cell, "Cont").inside(region(layout, cell, "Metal1")).inside(pplus)
+    return pplus.interacting(contacts)
+
+
 def latchup(layout, cell):
     dbu = layout.dbu
     activ = region(layout, cell, "Activ")
     psd = region(layout, cell, "pSD")
     nwell = region(layout, cell, "NWell")
     nplus = (activ - psd) - nwell
-    ties = (activ & psd) - nwell
     if nplus.is_empty():
         return []
+
+    ties = substrate_ties(layout, cell)
     reach = ties.minkowski_sum(reach_polygon(LATCHUP_REACH / dbu)).merged()
     beyond = nplus - reach
     found = []
     for polygon in beyond.each():
         box = polygon.bbox().to_dtype(dbu)
-        found.append((LATCHUP_RULE, f"N+ Activ more than {LATCHUP_REACH:g} um from a substrate tie", box))
-    return found
-
-
-def wide_spacing(layout, cell):
-    dbu = layout.dbu
-    found = []
-    for rule, name, width, run, space in WIDE_SPACING:
-        metal = region(layout, cell, name)
-        if metal.is_empty():
-            continue
-        half = round(width / dbu / 2)
-        wide = metal.sized(-half).sized(half)
-        if wide.is_empty():
-            continue
-        pairs = metal.separation_check(
-            wide, round(space / dbu), False, db.Region.Euclidian, None,
-            round(run / dbu) + 1, None)
-        for pair in pairs.each():
-            box = pair.bbox().to_dtype(dbu)
-            found.append((rule, f"{name} closer than {space:g} um to a line wider than {width:g} um "
-                                f"over more than {run:g} um", box))
+        found.append((LATCHUP_RULE, f"N+ Activ more than {LATCHUP_REACH:g} um from a contacted substrate tie", box))
     return found
 
 
 def check_cell(layout, cell):
-    return latchup(layout, cell) + wide_spacing(layout, cell)
+    return latchup(layout, cell)
 
 
 def check_file(path):

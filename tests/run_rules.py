@@ -20,15 +20,11 @@ RUN_LIMIT = 120
 
 # Typed apart from layout/rules.py, so that a wrong layer there fails here
 LAYERS = {
-    "Activ":     (1, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
+    "Activ":  (1, 0),
+    "Cont":   (6, 0),
+    "Metal1": (8, 0),
+    "pSD":    (14, 0),
+    "NWell":  (31, 0),
 }
 
 
@@ -47,64 +43,106 @@ def box(layout, cell, name, left, bottom, right, top):
     cell.shapes(index).insert(db.DBox(left, bottom, right, top))
 
 
-def tie(layout, cell, x, y):
+def island(layout, cell, x, y):
+    # P+ Activ, 1 um square, with nothing on it
     box(layout, cell, "Activ", x, y, x + 1.0, y + 1.0)
     box(layout, cell, "pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
 
 
-def pair(layout, cell, name, width, space, run, y=0.0):
-    # a wide line and a narrow one beside it
-    box(layout, cell, name, 0.0, y, run, y + width)
-    box(layout, cell, name, 0.0, y + width + space, run, y + width + space + 0.2 + (1.8 if name == "TopMetal2" else 0))
+def tie(layout, cell, x, y, contact=True, metal=True):
+    island(layout, cell, x, y)
+    if contact:
+        box(layout, cell, "Cont", x + 0.42, y + 0.42, x + 0.58, y + 0.58)
+    if metal:
+        box(layout, cell, "Metal1", x + 0.2, y + 0.2, x + 0.8, y + 0.8)
+
+
+def nplus(layout, cell, left, bottom, right, top):
+    box(layout, cell, "Activ", left, bottom, right, top)
 
 
 # ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
-
-def latchup_far(layout, cell):
-    tie(layout, cell, 0.0, 0.0)
-    box(layout, cell, "Activ", 2.0, 0.0, 23.0, 1.0)
-
-
-def wide_pair(layer, width, space, run):
-    # two lines of one width at one space over one parallel run
-    return lambda layout, cell: pair(layout, cell, layer, width, space, run)
-
+# The reach runs from the tie's edge at x = 1 (or its corner at 1, 1), so
+# N+ that ends at x = 20.5 lies 19.5 um away and at x = 21.5, 20.5 um.
 
 def clean(layout, cell):
-    # N+ Activ 19 um from the tie, and a PMOS in NWell far off
+    # N+ 19.5 um from the tie along x and 19.1 um along the diagonal
     tie(layout, cell, 0.0, 0.0)
-    box(layout, cell, "Activ", 2.0, 0.0, 20.0, 1.0)
+    nplus(layout, cell, 2.0, 0.0, 20.5, 1.0)
+    nplus(layout, cell, 13.5, 13.5, 14.5, 14.5)
+
+    # a strip between two ties, each part within reach of one of them
+    tie(layout, cell, 0.0, -40.0)
+    tie(layout, cell, 40.0, -40.0)
+    nplus(layout, cell, 2.0, -40.0, 39.0, -39.0)
+
+    # a PMOS and an N tap in NWell, far from any tie
     box(layout, cell, "Activ", 60.0, 0.0, 70.0, 1.0)
     box(layout, cell, "pSD", 59.8, -0.2, 70.2, 1.2)
     box(layout, cell, "NWell", 59.0, -1.0, 71.0, 2.0)
     box(layout, cell, "NWell", 80.0, -1.0, 90.0, 2.0)
-    box(layout, cell, "Activ", 81.0, 0.0, 89.0, 1.0)
+    nplus(layout, cell, 81.0, 0.0, 89.0, 1.0)
 
-    # every rule met exactly, or missed only over a short run
-    pair(layout, cell, "Metal1", 0.40, 0.22, 2.0, y=10.0)
-    pair(layout, cell, "Metal1", 0.40, 0.18, 1.0, y=15.0)
-    pair(layout, cell, "Metal1", 0.30, 0.18, 5.0, y=20.0)
-    pair(layout, cell, "Metal2", 0.50, 0.24, 2.0, y=10.0)
-    pair(layout, cell, "Metal2", 0.39, 0.21, 5.0, y=15.0)
-    pair(layout, cell, "Metal3", 12.0, 0.60, 12.0, y=10.0)
-    pair(layout, cell, "Metal3", 12.0, 0.30, 10.0, y=30.0)
-    pair(layout, cell, "Metal4", 0.50, 0.24, 2.0, y=10.0)
-    pair(layout, cell, "Metal5", 0.50, 0.21, 1.0, y=10.0)
-    pair(layout, cell, "TopMetal2", 6.0, 5.0, 60.0, y=10.0)
-    pair(layout, cell, "TopMetal2", 6.0, 2.0, 50.0, y=40.0)
+
+def reach_far(layout, cell):
+    tie(layout, cell, 0.0, 0.0)
+    nplus(layout, cell, 2.0, 0.0, 21.5, 1.0)
+
+
+def reach_diagonal(layout, cell):
+    # corner 21.2 um from the tie's corner, 15 um along each axis
+    tie(layout, cell, 0.0, 0.0)
+    nplus(layout, cell, 15.0, 15.0, 16.0, 16.0)
+
+
+def tie_deleted(layout, cell):
+    # the clean strip with its right tie gone
+    tie(layout, cell, 0.0, 0.0)
+    nplus(layout, cell, 2.0, 0.0, 39.0, 1.0)
+
+
+def no_tie(layout, cell):
+    nplus(layout, cell, 0.0, 0.0, 5.0, 1.0)
+
+
+def floating_island(layout, cell):
+    # the only P+ within reach has no contact and no metal
+    tie(layout, cell, 0.0, 0.0)
+    island(layout, cell, 30.0, 0.0)
+    nplus(layout, cell, 32.0, 0.0, 40.0, 1.0)
+
+
+def tie_no_contact(layout, cell):
+    tie(layout, cell, 0.0, 0.0)
+    tie(layout, cell, 30.0, 0.0, contact=False)
+    nplus(layout, cell, 32.0, 0.0, 40.0, 1.0)
+
+
+def tie_no_metal(layout, cell):
+    tie(layout, cell, 0.0, 0.0)
+    tie(layout, cell, 30.0, 0.0, metal=False)
+    nplus(layout, cell, 32.0, 0.0, 40.0, 1.0)
+
+
+def tie_in_nwell(layout, cell):
+    # a contacted P+ area in NWell is a PMOS terminal, not a substrate tie
+    tie(layout, cell, 0.0, 0.0)
+    tie(layout, cell, 30.0, 0.0)
+    box(layout, cell, "NWell", 29.0, -1.0, 31.5, 2.0)
+    nplus(layout, cell, 32.0, 0.0, 40.0, 1.0)
 
 
 PLANTED = [
-    ("latchup_far",      latchup_far,                                "LU.b"),
-    ("metal1_wide",      wide_pair("Metal1", 0.40, 0.20, 2.0),       "M1.e"),
-    ("metal2_wide",      wide_pair("Metal2", 0.50, 0.22, 2.0),       "M2.e"),
-    ("metal3_wide",      wide_pair("Metal3", 0.50, 0.22, 2.0),       "M3.e"),
-    ("metal4_wide",      wide_pair("Metal4", 0.50, 0.22, 2.0),       "M4.e"),
-    ("metal5_wide",      wide_pair("Metal5", 0.50, 0.22, 2.0),       "M5.e"),
-    ("metal3_very_wide", wide_pair("Metal3", 12.0, 0.50, 12.0),      "M3.f"),
-    ("topmetal2_wide",   wide_pair("TopMetal2", 6.0, 4.0, 60.0),     "TM2.bR"),
+    ("reach_far",       reach_far,       "LU.b"),
+    ("reach_diagonal",  reach_diagonal,  "LU.b"),
+    ("tie_deleted",     tie_deleted,     "LU.b"),
+    ("no_tie",          no_tie,          "LU.b"),
+    ("floating_island", floating_island, "LU.b"),
+    ("tie_no_contact",  tie_no_contact,  "LU.b"),
+    ("tie_no_metal",    tie_no_metal,    "LU.b"),
+    ("tie_in_nwell",    tie_in_nwell,    "LU.b"),
 ]
 
 
