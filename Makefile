@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := bias ccii mirror_bank resistor_bank
 DEMO     := build/demo
 
-.PHONY: all check cases rules model layout crossings demo curves signoff clean
+.PHONY: all check cases rules model model-params layout crossings demo curves signoff clean
 
 all: check
 
@@ -46,6 +46,25 @@ doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 	$(KLAYOUT) scripts/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------
+# Model parameters per corner, outside CI
+# ----------------------------------------------------------------------
+# The model bench runs at each corner and both levels, and model/params.py
+# writes model/rectifier_CORNER.svh from the runs' parameters. About 25
+# minutes.
+
+MODEL_RUNS    := build/model-params
+MODEL_CORNERS := tt slow fast
+MODEL_LEVELS  := 0.02,0.15
+
+model-params: layout
+	rm -rf $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/rectifier.toml model --corner $$corner --at amp=$(MODEL_LEVELS) -j 2 \
+	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS).$$corner.log 2>&1 || { tail -n 20 $(MODEL_RUNS).$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) model/params.py $(MODEL_RUNS) $(MODEL_CORNERS)
+
+# ----------------------------------------------------------------------
 # Corner crossings and block benches, outside CI
 # ----------------------------------------------------------------------
 
@@ -64,7 +83,8 @@ CURVE_CORNER  := tt
 CURVE_INPUTS  := scripts/curves.sh bench/datasheet.toml signoff/rectifier.toml signoff/rectifier.limits.toml \
                  build/gds/mirror_bank.gds $(foreach cell,$(CELLS) rectifier,netlist/$(cell).spice)
 CURVE_PLOT    := scripts/plot_curves.py $(DEMO)/venv/bin/python
-MODEL_SOURCES := model/rectifier.sv model/rectifier_tb.sv model/measure.py model/characterise.py model/sweep.py
+MODEL_SOURCES := model/rectifier.sv model/rectifier_tt.svh model/rectifier_tb.sv model/measure.py model/characterise.py \
+                 model/sweep.py
 WAVES_DATA    := $(foreach amp,0.02 0.15,$(CURVES)/waves_$(CURVE_CORNER)_amp_$(amp).dat)
 TRANSFER_DATA := $(CURVES)/transfer_$(CURVE_CORNER).dat
 RELEASE_DATA  := $(foreach amp,0.02 0.15,$(CURVES)/release_$(CURVE_CORNER)_amp_$(amp).dat)

@@ -61,35 +61,76 @@ def uniform_grid(times):
 # DC sweep fit
 # ----------------------------------------------------------------------
 
-def fit_rectified(sweep, inner=3e-3, outer=10e-3, least=5):
-    """Fit y = gain * abs(x - offset) + error over inner..outer on each side.
+def fit_lobes(sweep, inner=3e-3, outer=10e-3, least=5):
+    """Fit y = gain_p * (x - offset) + error above and y = gain_n * (offset - x) + error below.
 
     sweep holds (x, y) pairs with x the input about VCM and y the output
-    about VCM, both in volts. With s the side (+1 or -1) the model is
-    linear in gain, error and gain * offset:
-        y = gain * (s * x) + error - (gain * offset) * s
+    about VCM, both in volts. A straight line is fitted over inner..outer
+    on each side, and the two lines give the lobes' gains, the vertex
+    (offset) and the output there (error).
     """
-    points = []
-    for x, y in sweep:
-        if inner <= abs(x) <= outer:
-            points.append((1.0 if x > 0 else -1.0, x, y))
+    lines = []
     for side in (1.0, -1.0):
-        count = sum(1 for s, _, _ in points if s == side)
-        if count < least:
-            raise MeasureError(f"{count} sweep points on the {'positive' if side > 0 else 'negative'} side, need {least}")
-
-    # normal equations for regressors (s x, 1, -s)
-    rows = [(s * x, 1.0, -s, y) for s, x, y in points]
-    matrix = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
-    vector = [sum(r[i] * r[3] for r in rows) for i in range(3)]
-    gain, error, product = solve3(matrix, vector)
-    if gain <= 0:
-        raise MeasureError(f"fitted gain {gain:g} is not positive")
-    offset = product / gain
+        points = [(x, y) for x, y in sweep if inner <= side * x <= outer]
+        if len(points) < least:
+            raise MeasureError(f"{len(points)} sweep points on the {'positive' if side > 0 else 'negative'} side, need {least}")
+        lines.append(fit_line(points))
+    (slope_p, level_p), (slope_n, level_n) = lines
+    gain_p, gain_n = slope_p, -slope_n
+    if gain_p <= 0 or gain_n <= 0:
+        raise MeasureError(f"fitted lobe gains {gain_p:g} and {gain_n:g} are not both positive")
+    offset = (level_n - level_p) / (gain_p + gain_n)
     if abs(offset) >= inner:
         raise MeasureError(f"fitted offset {offset * 1e3:g} mV reaches the fit window")
-    residual = max(abs(gain * abs(x - offset) + error - y) for _, x, y in points)
-    return {"gain": gain, "offset": offset, "error": error, "residual": residual}
+    error = level_p + gain_p * offset
+    model = lambda x: (gain_p * (x - offset) if x > offset else gain_n * (offset - x)) + error
+    residual = max(abs(model(x) - y) for x, y in sweep if inner <= abs(x) <= outer)
+    return {"gain_p": gain_p, "gain_n": gain_n, "offset": offset, "error": error, "residual": residual}
+
+
+def fit_line(points):
+    """Least-squares slope and intercept of (x, y) pairs."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread <= 0:
+        raise MeasureError("no spread in x for a line fit")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def level_at(sweep, where):
+    """Output at input `where`, interpolated between the two nearest sweep points."""
+    ordered = sorted(sweep)
+    for (x0, y0), (x1, y1) in zip(ordered, ordered[1:]):
+        if x0 <= where <= x1 and x1 > x0:
+            return y0 + (y1 - y0) * (where - x0) / (x1 - x0)
+    raise MeasureError(f"{where * 1e3:g} mV is outside the sweep")
+
+
+def crossing_span(near_sweep, far_sweep, offset, near=0.5e-3, far=10e-3):
+    """Input span X of a node that follows asinh((x - offset) / X), from its swings over +-near and +-far.
+
+    The Z node's swing over +-far against its swing over +-near is
+    asinh(far / X) / asinh(near / X), which falls from far / near to 1 as
+    X shrinks, so X is found by bisection on a log scale.
+    """
+    swing_near = level_at(near_sweep, offset + near) - level_at(near_sweep, offset - near)
+    swing_far = level_at(far_sweep, offset + far) - level_at(far_sweep, offset - far)
+    if swing_near <= 0 or swing_far <= swing_near:
+        raise MeasureError(f"node swings {swing_near:g} V and {swing_far:g} V do not grow with the input")
+    ratio = swing_far / swing_near
+    if ratio >= far / near * 0.999:
+        raise MeasureError(f"node swing grows linearly up to {far * 1e3:g} mV, no crossing span")
+    low, high = near * 1e-4, far * 1e2
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if math.asinh(far / middle) / math.asinh(near / middle) > ratio:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
 
 
 def side_level(sweep, side, inner=3e-3, outer=10e-3, least=5):
@@ -98,23 +139,6 @@ def side_level(sweep, side, inner=3e-3, outer=10e-3, least=5):
     if len(values) < least:
         raise MeasureError(f"{len(values)} sweep points on side {side:+g}, need {least}")
     return sum(values) / len(values)
-
-
-def solve3(matrix, vector):
-    """Solve a 3x3 system by Cramer's rule."""
-    def det(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
-                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-    whole = det(matrix)
-    scale = max(abs(value) for row in matrix for value in row)
-    if abs(whole) <= 1e-12 * scale ** 3:
-        raise MeasureError("singular fit")
-    result = []
-    for column in range(3):
-        replaced = [row[:column] + [vector[i]] + row[column + 1:] for i, row in enumerate(matrix)]
-        result.append(det(replaced) / whole)
-    return result
 
 
 # ----------------------------------------------------------------------
@@ -171,3 +195,21 @@ def corner_frequency(frequencies, gains):
             share = (g0 - target) / (g0 - g1)
             return math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
     raise MeasureError("the gain never falls by 3 dB in the record")
+
+
+def second_pole(frequencies, gains, tau):
+    """Time constant of a pole that, with a known pole tau, puts the -3 dB point where the record does."""
+    corner = corner_frequency(frequencies, gains)
+    omega = 2 * math.pi * corner
+    square = 2 / (1 + (omega * tau) ** 2) - 1
+    if square <= 0:
+        raise MeasureError(f"the known pole {tau:g} s alone is below the corner at {corner:g} Hz")
+    return math.sqrt(square) / omega
+
+
+def lead_for_gain(gain, omega, tau):
+    """Lead T of H = 1 + s T / (1 + s tau) with abs(H) = gain at omega."""
+    square = gain ** 2 * (1 + (omega * tau) ** 2) - 1
+    if square < 0:
+        raise MeasureError(f"a gain of {gain:g} at {omega / (2 * math.pi):g} Hz needs a lag, not a lead")
+    return math.sqrt(square) / omega - tau

@@ -7,12 +7,11 @@
 
 The model's parameters come from the block runs of characterise.py at
 100 mV. The model then gives the FW mean error against 2/pi of the input
-peak from 1 to 300 mV at 50 kHz and from 5 to 500 kHz at 100 mV, and one
-point of each sweep (1 mV at 50 kHz, 500 kHz at 100 mV) is run on the
-transistors. The table goes to sweep.csv in SIGNOFF_DIR.
+peak from 1 to 300 mV at 50 kHz and from 5 to 500 kHz at 100 mV. The
+transistor points are those of the same characterisation (1 mV at 50 kHz,
+500 kHz at 100 mV). The table goes to sweep.csv in SIGNOFF_DIR.
 """
 
-import math
 import os
 import sys
 
@@ -24,56 +23,41 @@ import measure  # noqa: E402
 LEVELS = [1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 150e-3, 200e-3, 300e-3]
 FREQUENCIES = [5e3, 10e3, 20e3, 50e3, 100e3, 200e3, 500e3]
 SWEEP_LEVEL = 0.1
-START = 60e-6
-
-
-def error_pct(mean, amp):
-    return 100 * (mean / (2 * amp / math.pi) - 1)
 
 
 def model_point(folder, parameters, vdd, amp, freq):
-    stop = START + 2 / freq
-    rows = characterise.model_run(folder, parameters, amp, vdd, freq=freq, stop=stop + 1e-6, name="model_sweep")
-    mean = measure.window_mean([row[0] for row in rows], [row[1] for row in rows], START, stop)
-    return error_pct(mean, amp)
-
-
-def transistor_point(folder, name, header, netlist, amp, freq):
-    stop = START + 2 / freq
-    step = min(10e-9, 1 / (1000 * freq))
-    deck = characterise.tran_deck(header, netlist, amp, freq=freq, stop=stop + 1e-6, step=step)
-    record = measure.read_table(characterise.ngspice(folder, name, deck, "tran.dat"), 6)
-    mean = measure.window_mean([row[0] for row in record], [row[1] for row in record], START, stop)
-    return error_pct(mean, amp)
+    rows = characterise.model_run(folder, parameters, amp, vdd, freq=freq, name="model_sweep")
+    mean = characterise.means([row[0] for row in rows], rows, freq)[0]
+    return characterise.fw_error_pct(mean, amp)
 
 
 def main():
     try:
         folder, header, netlist, vdd = characterise.settings("VDD")
-        parameters, _ = characterise.characterise(folder, header, netlist, vdd, SWEEP_LEVEL)
+        parameters, figures = characterise.characterise(folder, header, netlist, vdd, SWEEP_LEVEL)
         rows = []
         for amp in LEVELS:
             rows.append(("level", amp, characterise.FREQ, model_point(folder, parameters, vdd, amp, characterise.FREQ)))
         for freq in FREQUENCIES:
             rows.append(("frequency", SWEEP_LEVEL, freq, model_point(folder, parameters, vdd, SWEEP_LEVEL, freq)))
-        low = transistor_point(folder, "point_1mv", header, netlist, 1e-3, characterise.FREQ)
-        fast = transistor_point(folder, "point_500khz", header, netlist, SWEEP_LEVEL, 500e3)
     except measure.MeasureError as error:
         print(f"sweep: {error}")
         return 1
+    low = figures["low_err_pct"]
+    fast = figures["fast_err_pct"]
 
     with open(os.path.join(folder, "sweep.csv"), "w") as table:
         table.write("sweep,amp_mv,freq_khz,model_err_pct,transistor_err_pct\n")
         for kind, amp, freq, model in rows:
             transistor = ""
-            if kind == "level" and amp == 1e-3:
+            if kind == "level" and amp == characterise.LOW_AMP:
                 transistor = f"{low:.6g}"
-            if kind == "frequency" and freq == 500e3:
+            if kind == "frequency" and freq == characterise.FAST_FREQ:
                 transistor = f"{fast:.6g}"
             table.write(f"{kind},{amp * 1e3:g},{freq / 1e3:g},{model:.6g},{transistor}\n")
 
-    model_low = next(model for kind, amp, _, model in rows if kind == "level" and amp == 1e-3)
-    model_fast = next(model for kind, _, freq, model in rows if kind == "frequency" and freq == 500e3)
+    model_low = next(model for kind, amp, _, model in rows if kind == "level" and amp == characterise.LOW_AMP)
+    model_fast = next(model for kind, _, freq, model in rows if kind == "frequency" and freq == characterise.FAST_FREQ)
     print(f"model_err_1mv_pct = {model_low:.6g}")
     print(f"transistor_err_1mv_pct = {low:.6g}")
     print(f"model_err_500khz_pct = {model_fast:.6g}")
