@@ -34,8 +34,20 @@ cfwr  fwr   0     1p
 
 .option method=gear reltol=1e-4
 .control
-save v(fw) v(vcm) v(fwr) v(vcmr)
+save v(fw) v(vcm) v(fwr) v(vcmr) v(vdd) v(xdut.x) v(xref.x)
+save v(xdut.xcore.xmb.rel1) v(xdut.xcore.xmb.hold)
 tran 10n 71u 0 20n
+set release = 20u
 .endc
 .include bench/measure/wakeup.inc
+
+* release sequence: step 1 against the conveyor's settling, then step 2
+.control
+let supply       = v(vdd)
+let step_line    = v(xdut.xcore.xmb.rel1)
+let hold_line    = v(xdut.xcore.xmb.hold)
+let conveyor     = v(xdut.x)
+let conveyor_ref = v(xref.x)
+.endc
+.include bench/measure/sequence.inc
 .end

@@ -315,18 +315,21 @@ at tt (3.3 V, 27 C) with the mirror bank extracted, and is plotted by
 .. figure:: plots/sweep.png
 
    Mean FW error against input peak at 50 kHz and against frequency at
-   100 mV peak, from the model with the parameters of its tt block runs, and
-   one transistor point of each sweep (sweep bench, ``model/sweep.py``).
+   100 mV peak, from the model with the parameters of its tt block runs and
+   VCM fed through 10 ohm, and one transistor point of each sweep, 1 mV at
+   50 kHz and 500 kHz at 100 mV (sweep bench, ``model/sweep.py``). The
+   model's lead is fitted at the 500 kHz point, and the 1 mV point is not
+   fitted.
 
 .. figure:: plots/release.png
 
    FW about VCM as PD falls at 20 us, at 150 and 20 mV peak, abs(IN - VCM)
-   dashed (``bench/curves/release.sp``). Section 5 describes the excursion
-   before FW settles.
+   dashed (``bench/curves/release.sp``). FW is held near VCM until the
+   holds open 5.3 to 5.4 us after the edge (section 5).
 
 .. figure:: plots/mirror_bank.png
 
-   The drawn mirror bank, 134 um by 254 um (``make
+   The drawn mirror bank, 143 um by 368 um (``make
    doc/plots/mirror_bank.png`` from ``make layout``).
 
 5. Power-down and wake-up
@@ -334,46 +337,76 @@ at tt (3.3 V, 27 C) with the mirror bank extracted, and is plotted by
 
 PD high cuts the reference, every bias line and every mirror gate, and
 clamps the steering nodes, so all three outputs sit at VCM through their
-loads. The supply current in power-down is 4.8 nA at the fast corner with
-the carrier running (pd_current row). PD should be driven rail to rail by
-CMOS logic on the macro's supply. The switching levels below come from DC
-sweeps of PD with IN at VCM (``signoff sim bench/datasheet.toml pd_levels
---corner C``, extracted mirror bank). The macro enters power-down when the
-supply current falls to 10% of its awake value on the rising sweep, and
-wakes when it returns to 90% on the falling sweep.
+loads. PD enters through a stage with hysteresis whose input PMOS has a
+diode in series, so a weak high level leaves it off. PD should be driven by
+CMOS logic on the macro's supply. With the carrier running, the supply
+current in power-down at the fast corner is 4.9 nA with PD at VDD
+(pd_current row) and 7.5 nA with PD at 0.8 VDD (pd_current_weak row). With
+PD at 0.8 VDD it is 4.2 nA at tt and below 0.01 nA at slow. These figures
+come from ``signoff sim signoff/rectifier.toml powerdown --corner fast``
+and ``powerdown_weak --corner C``, with the bias cell from its schematic and
+the mirror bank extracted.
+
+The switching levels below come from DC sweeps of PD up from 0 V and down
+from VDD with IN at VCM (``signoff sim bench/datasheet.toml pd_levels
+--corner C`` at slow, tt and fast, bias cell from its schematic, extracted
+mirror bank). The macro's state is read from en, enb and the current of
+the reference. On every sweep each of the three crossed exactly once, and
+all three switched within the same 5 mV step of PD.
 
 ==================================  ======  ======  ======
 Figure                              slow    tt      fast
 ==================================  ======  ======  ======
-Awake current, IN at VCM (uA)       36.5    44.4    57.0
-PD level that powers down (V)       2.05    2.40    2.75
-PD level that wakes (V)             1.56    1.84    2.08
+Reference current, awake (uA)       2.05    2.49    3.19
+PD level that powers down (V)       1.76    1.83    2.03
+PD level that powers down (VDD)     0.59    0.55    0.56
+PD level that wakes (V)             1.13    1.42    1.75
+PD level that wakes (VDD)           0.38    0.43    0.49
+Hysteresis (V)                      0.63    0.41    0.28
 ==================================  ======  ======  ======
 
-A PD level below 0.3 VDD or above 0.8 VDD therefore has a margin at every
-corner.
+Between the two levels the macro keeps the state it is in. At these three
+corners a PD level of 0.7 VDD or more powers the macro down with at least
+0.34 V to spare, and a level of 0.3 VDD or less wakes it with at least
+0.23 V to spare. Both margins are smallest at slow. The corner crossings and
+mismatch were not run for these levels.
 
-The wake-up time is the time after PD falls from which FW stays within 2%
-of the input peak of its settled waveform, read by the wakeup bench against
-a second macro that never powers down (sign-off run, wake_time row).
+The outputs are held at VCM while the macro wakes and are released in two
+steps made from the circuit's state. Once the mirror bank's gate and cascode
+lines are sensed at their levels and a delay made from the reference current
+has run, the steering nodes A and B are released, and the standing currents
+bring the mirrors to their levels while the outputs are still held. Once B,
+cm3in and cm4in each carry at least half their standing current, the holds
+open and the outputs join their settled waveform. The table gives the times
+from PD falling, read by the wakeup bench against a second macro that never
+powers down (``signoff sim signoff/rectifier.toml wakeup --corner
+tt,slow,fast --at amp=0.02,0.15``, extracted mirror bank, the other cells
+from their schematics). The wake-up time is the time from which FW stays
+within 2% of the input peak of its settled waveform, and the margin is the
+time from the conveyor's settling to the first step.
 
-=================  ======  ======  ======
-Wake-up time (us)  slow    tt      fast
-=================  ======  ======  ======
-20 mV peak         5.02    3.61    2.25
-150 mV peak        3.72    3.02    2.37
-=================  ======  ======  ======
+==========================  =============  =============  =============
+Figure, 20 / 150 mV peak    slow           tt             fast
+==========================  =============  =============  =============
+Conveyor settled (us)       1.06 / 1.08    0.93 / 0.84    0.66 / 0.62
+A and B released (us)       3.18 / 3.14    2.75 / 2.71    2.33 / 2.30
+Margin (us)                 2.12 / 2.06    1.82 / 1.88    1.67 / 1.68
+Outputs released (us)       6.22 / 6.26    5.34 / 5.39    4.45 / 4.50
+Wake-up time (us)           6.30 / 6.32    5.41 / 5.44    4.52 / 4.55
+FW above settled (mV)       0.34 / 0.24    0.36 / 0.28    0.37 / 0.33
+Lowest FW - VCM (mV)        -1.57 / -1.73  -1.47 / -1.46  -1.67 / -1.65
+==========================  =============  =============  =============
 
-The outputs are not valid before the wake-up time. About 0.9 us after PD
-falls FW sags to about 19 mV below VCM, and then, 2.0 to 3.4 us after the
-release depending on the corner, it jumps 99 to 138 mV above abs(IN - VCM)
-for about 0.3 us, at any input (release and glitch benches, extracted
-mirror bank). The conveyor wakes before the mirror bank's cascode lines,
-and the charge that it puts on the steering node is released into FW once
-they are up (design notes, section 3.10). A sampling converter should
-ignore the outputs for 6 us after PD falls. A continuous-time envelope
-filter integrates the excursion, so it should be held in reset for those
-6 us, or its output ignored until its own settling time has passed as well.
+FW never exceeds its settled waveform by more than 0.4 mV. Before the holds
+open it stays within a few mV of VCM: at most 1.8 mV below while the FW
+cancellation sinks run ahead of the mirrors, and up to 11 mV above at a
+150 mV peak while the mirror currents flow through the holds (release
+curve, section 4). A continuous-time envelope filter after the macro
+therefore sees no pulse, and a sampling converter can use the outputs from
+the wake-up time on. A PD pulse during a wake starts the sequence again.
+With PD raised 1 us after a release and released again 2 us later, the
+figures after the second release match those of a single release (restart
+rows at tt, and the design notes, section 3.10, for slow and fast).
 
 6. Integration
 ==============
@@ -392,8 +425,8 @@ The macro expects the following around it.
   1 pF were tested. A capacitive load C adds a pole at 1/(2 pi 10 kohm C),
   which does not move the mean of a settled output.
 - PD is driven by CMOS logic on VDD (section 5).
-- The drawn part is the mirror bank, 33,969 um2 (134 um by 254 um), with
-  2,694 fF of extracted wiring capacitance. It passes the kit's DRC and LVS
+- The drawn part is the mirror bank, 52,445 um2 (143 um by 368 um), with
+  4,201 fF of extracted wiring capacitance. It passes the kit's DRC and LVS
   (``signoff run signoff/mirror_bank.toml``).
 - The bias cell, the conveyor and the resistor bank are not drawn yet. They
   are simulated from their schematics with estimated wire loads of 15 to
@@ -402,74 +435,157 @@ The macro expects the following around it.
 7. Model
 ========
 
-``model/rectifier.sv`` is a timed real-number SystemVerilog module with the
-macro's pins (VIN, VCM, HP, HN, FW as real, PD as logic) for chip-level
-simulation. With x = VIN - VCM - os, every 1 ns its outputs move towards
+``model/rectifier.sv`` is a timed real-number SystemVerilog module of the
+macro for chip-level simulation. Its pins are those of the macro, as the
+table shows.
 
-- FW = VCM + G abs(x) + e_FW
-- HP = VCM + G max(x, 0) + e_HP
-- HN = VCM + G min(x, 0) + e_HN
+========  ===========  =======================================================
+Pin       Type         Function
+========  ===========  =======================================================
+VDD, VSS  real input   supply, with a warning when VDD - VSS is outside 3.0 to
+                       3.6 V while PD is low
+VCM       real input   common mode, the reference of every output
+IN        real input   input
+PD        logic input  high: outputs held at VCM. X or Z: a warning, then held
+                       as for high
+HP        real output  positive half-wave, clipped at VSS and VDD
+HN        real output  negative half-wave, clipped at VSS and VDD
+FW        real output  full wave, clipped at VSS and VDD
+========  ===========  =======================================================
 
-through one pole of time constant tau. They are held at VCM while PD is
-high and for the power-up delay t_wake after PD falls. It compiles with
-``iverilog -g2012 -Wall`` without a warning.
+Every 1 ns the module evaluates the equations below, with x = IN - VCM - os.
+
+.. code-block:: text
+
+    x_l = x + T_lead d/dt (x through the pole tau)
+    x_z moves towards x_l with time constant T_cross X_cross / sqrt(x_z^2 + X_cross^2)
+    r   = sqrt(x_z^2 + V_round^2),  p = (r + x_z) / 2,  n = (x_z - r) / 2
+    HP  = VCM + G_P p           + e_HP
+    HN  = VCM + G_N n           + e_HN
+    FW  = VCM + G_P p - G_N n   + e_FW
+
+The outputs follow these targets through one pole of time constant tau.
+They are held at VCM while PD is high or unknown or the supply is below
+3.0 V, and for the power-up delay t_wake after that ends. Each lobe has
+its own gain (G_P, G_N), and e_FW, e_HP and e_HN are the standing-current
+errors. V_round rounds the transfer near zero input, where the class-B
+steering lifts FW to about 0.09 mV at tt. x_z stands for the Z node, which
+moves slowly while it crosses between the two steering devices' conducting
+ranges (T_cross at zero input, X_cross its input span), so at each crossing
+part of the input's charge stays on the node and never reaches the
+outputs. At 500 kHz and 100 mV peak this costs the mean FW about 0.7% at
+tt. T_lead is the conveyor's lead ahead of the steering, which raises
+each lobe's gain at high frequency (the lobes' AC gain at IN = VCM +- 50 mV
+is 4% and 7% above 1 at 500 kHz at tt). It compiles with ``iverilog -g2012
+-Wall`` without a warning, with ``model/`` on the include path.
 
 The parameters come from the model bench of ``signoff/rectifier.toml``
-(``model/characterise.py``), which runs the whole macro at the corner being
-judged with the mirror bank extracted. G, os and e_FW are fitted to
-FW = G abs(x - os) + e over 3 to 10 mV of each side of a DC sweep, where one
-lobe conducts. e_HP and e_HN are the half-waves' levels over 3 to 10 mV on
-their non-conducting side. tau comes from the slower lobe's -3 dB frequency
-in .ac at IN = VCM +- 50 mV, and t_wake from a 50 kHz transient with PD
-released at 20 us, as the time from which FW stays within 2% of the peak of
-its last period. The same transient's mean FW over 60 to 100 us is compared
-with the model's, run in Icarus with the same stimulus. The tt column comes
-from the sign-off run, and slow and fast from ``signoff sim
-bench/datasheet.toml model --corner C --at amp=0.02,0.15``.
+(``model/characterise.py``), which runs the whole macro at the corner
+being judged with the mirror bank extracted. Each transient starts as the
+wakeup bench does, with the supply ramped from 0 V in 1 us with PD high
+and PD released at 20 us, and the model's own bench does the same, with
+VCM fed through 10 ohm in both. The runs give the parameters as follows.
 
-===========================================  =========  =========  =========
-Parameter or figure                          slow       tt         fast
-===========================================  =========  =========  =========
-G                                            0.99984    0.99980    0.99968
-os (mV)                                      0.0036     0.0058     0.0140
-e_FW (mV)                                    -0.0008    0.0015     0.0094
-e_HP (mV)                                    0.0015     0.0029     0.0106
-e_HN (mV)                                    0.0030     0.0033     0.0062
-tau (ns)                                     48.7       46.0       44.0
-t_wake at 20 / 150 mV (us)                   5.16/3.75  3.60/3.02  2.22/2.33
-Agreement at 20 mV (%)                       0.21       0.21       0.22
-Agreement at 150 mV (%)                      0.15       0.15       0.17
-===========================================  =========  =========  =========
+- G_P, G_N, os and e_FW: straight lines fitted to FW over 3 to 10 mV of each
+  side of a DC sweep, where one lobe conducts, with the rounding taken off.
+  e_HP and e_HN: the half-waves' levels there on their non-conducting side.
+- V_round: FW at the vertex against the fitted lines, from a DC sweep in
+  10 uV steps. X_cross: the swing of the Z node over +-0.5 mV against
+  +-10 mV in the same sweeps.
+- tau: the slower lobe's -3 dB frequency in .ac at IN = VCM +- 50 mV.
+  T_cross: the -3 dB frequency of HP + HN in .ac at IN = VCM + os, with tau
+  taken off.
+- t_wake: a 50 kHz transient at the input level, as the time from the
+  release from which FW stays within 2% of the peak of its settled
+  waveform.
+- T_lead: a 500 kHz transient at 100 mV peak, so that the model's mean FW
+  there meets the transistors'. It is the one parameter fitted to a
+  transient mean.
+
+``make model-params`` runs the model bench at tt, slow and fast at 20 and
+150 mV (about 25 minutes) and writes ``model/rectifier_tt.svh``,
+``rectifier_slow.svh`` and ``rectifier_fast.svh``. Their t_wake is the
+longer of the two levels', so the model never wakes before the
+transistors. The tt file sets the module's defaults, and another corner is
+chosen with ``rectifier #(`RECTIFIER_SLOW) u1 (...)`` after an include of
+its file. The table gives the files' values.
+
+=================  =========  =========  =========
+Parameter          slow       tt         fast
+=================  =========  =========  =========
+G_P                0.99987    0.99990    0.99987
+G_N                0.99993    0.99994    0.99999
+os (mV)            0.0032     0.0055     0.0134
+e_FW (mV)          -0.0009    0.0008     0.0071
+e_HP (mV)          0.0016     0.0029     0.0103
+e_HN (mV)          0.0030     0.0034     0.0067
+V_round (mV)       0.066      0.092      0.131
+X_cross (mV)       0.094      0.125      0.170
+T_cross (ns)       697        509        382
+T_lead (ns)        44.0       43.3       41.1
+tau (ns)           52.1       49.3       47.3
+t_wake (us)        6.32       5.44       4.55
+=================  =========  =========  =========
+
+The model is compared with the transistors by the same bench at the same
+stimulus. The table gives the figures of the ``make model-params`` runs
+(``signoff sim signoff/rectifier.toml model --corner C --at
+amp=0.02,0.15``, extracted mirror bank). The rows model_agreement,
+model_hp_mean, model_hn_mean, model_wake, model_fw_fast and model_fw_low
+judge them at tt. A difference in points is the model's mean less the
+transistors', against the ideal mean.
+
+=============================================  =============  =============  =============
+Figure                                         slow           tt             fast
+=============================================  =============  =============  =============
+Mean FW against transistors (%), 20 / 150 mV   -0.11 / -0.04  -0.07 / -0.03  -0.03 / -0.01
+Mean HP difference (points), 20 / 150 mV       -0.11 / -0.04  -0.07 / -0.03  -0.02 / 0.00
+Mean HN difference (points), 20 / 150 mV       0.11 / 0.09    0.08 / 0.07    0.04 / 0.04
+Transistors' wake-up (us), 20 / 150 mV         6.30 / 6.32    5.41 / 5.44    4.52 / 4.55
+Model's wake-up, later by (us)                 0.20           0.20           0.19
+FW error at 500 kHz, 100 mV, transistors (%)   2.11           2.03           1.83
+FW error at 1 mV, 50 kHz, transistors (%)      -0.17          1.15           3.92
+FW error at 1 mV, 50 kHz, model (%)            -0.38          1.05           3.88
+=============================================  =============  =============  =============
+
+The model's mean FW at 500 kHz meets the transistors' within 0.0001 points
+at every corner, because T_lead is fitted there, so that point checks the
+fit and not the model. The 1 mV point is not fitted, and the model meets it
+within 0.21 points. The model enters its 2% band about four time constants
+after t_wake, so it wakes 0.19 to 0.20 us after the transistors and never
+before them.
 
 The sweep bench (``make curves``, tt) gives the model's mean FW error
-against the input peak and the frequency. One point of each sweep was run
-on the transistors.
+against the input peak and the frequency, with VCM fed through 10 ohm,
+which alone reads -0.20%. One point of each sweep was run on the
+transistors.
+
+The table gives the sweep bench's run (``scripts/curves.sh sweep``, that
+is ``signoff sim bench/datasheet.toml sweep --corner tt``, extracted mirror
+bank).
 
 ===========================  ==================  ========================
 Input                        Model, error (%)    Transistors, error (%)
 ===========================  ==================  ========================
-1 mV peak, 50 kHz            0.225               1.376
-2 mV peak, 50 kHz            0.102
-5 mV peak, 50 kHz            0.029
-10 mV peak, 50 kHz           0.005
-20 to 300 mV peak, 50 kHz    -0.007 to -0.019
-100 mV peak, 5 to 200 kHz    -0.017
-100 mV peak, 500 kHz         -0.017              2.094
+1 mV peak, 50 kHz            1.051               1.146
+2 mV peak, 50 kHz            -0.136
+5 mV peak, 50 kHz            -0.402
+10 mV peak, 50 kHz           -0.368
+20 to 300 mV peak, 50 kHz    -0.310 to -0.195
+100 mV peak, 5 to 50 kHz     -0.208 to -0.220
+100 mV peak, 100 kHz         -0.188
+100 mV peak, 200 kHz         0.042
+100 mV peak, 500 kHz         2.033               2.033
 ===========================  ==================  ========================
 
-The model agrees with the transistors within 0.22% at 20 and 150 mV at
-every corner, against the specification's 2% at tt. Its output reaches its
-2% band 0.15 to 0.19 us after t_wake, about four time constants later than
-the transistors, so it is slightly late on waking (model bench, model_wake_us
-against wake_us). It has no crossover
-rounding, no steering through-current and no loss of loop gain at high
-frequency. At 1 mV peak the transistors read +1.38% against the model's
-+0.23%, and at 500 kHz +2.09% against -0.02% (sweep bench, tt, 100 mV for
-the frequency point). No transistor run was made between those points and
-the specified 20 to 150 mV at 50 kHz, so the model's error there is not
-known, and below 20 mV or far from 50 kHz it should be used with a margin
-of at least those differences. It also has no wake-up excursion
-(section 5).
+Below 20 mV the crossing lag takes up to 0.2 points more from the mean,
+and at 1 mV the rounding near zero input adds 1.3 points.
+
+The model has no steering through-current of its own and no wake-up
+excursion (section 5), and its response above 500 kHz is not fitted. No
+transistor run was made between 1 and 20 mV at 50 kHz or between 50 and
+500 kHz at 100 mV, so there the model's error is known only from its
+agreement at the ends.
 
 8. Verification
 ===============

@@ -94,6 +94,22 @@ a stable state. ``xmidle`` now holds the reference's NMOS gate at VSS while
 the start-up is armed, which leaves ``xmstart`` the only way out of zero
 current.
 
+1.6 PD input drawing current at a weak high level
+-------------------------------------------------
+
+The first PD inverter was sized as plain logic (4 um and 2 um wide at L of
+1 um). At the fast corner with PD at 0.8 VDD its PMOS still had 0.72 V of
+gate drive and the sleeping macro drew 2.29 uA, eleven times the power-down
+limit. The input PMOS now has a diode in series from VDD, so a high level
+must hold off two thresholds, the input NMOS is weak (0.5/10) with a keeper
+that gives the stage its hysteresis, and a buffer drives the two enable
+inverters from full-swing levels. The power-down current with PD at 0.8 VDD
+reads 7.45 nA at fast (``signoff sim signoff/rectifier.toml powerdown_weak
+--corner fast``, bias cell from its schematic). en now comes from the
+macro's own buffer rather than from the bench's 10 ns PD edge, and the
+wake-up time at 20 mV and tt moved from 3.61 to 3.76 us before the wake-up
+mend of section 3.10.
+
 2. Current conveyor
 ===================
 
@@ -296,33 +312,107 @@ netlist of ``signoff run signoff/rectifier.toml``. Every row of the macro
 that is built, the stretch row fw_mean_mismatch aside, is met with these
 loads in that run.
 
-3.10 FW excursion while the bank's cascode lines come up (open)
----------------------------------------------------------------
+3.10 FW excursion while the bank's cascode lines came up
+--------------------------------------------------------
 
-After PD falls, FW first sags about 19 mV below VCM and then, 2.6 us after
-the release at tt, jumps about 121 mV above abs(IN - VCM) for 0.31 us
-(release bench, tt, extracted mirror bank). The conveyor wakes first and
-overshoots by 210 mV at 0.59 us, and its Z copy pushes about 3.8 pC through
-the PMOS steering device into node A. CM1 cannot take that charge, because
-its cascode line ncas is made at the end of the chain pb, xpref, nio,
-xnpio, pio, xpncas and only reaches half its value at 2.13 us. Node A
-rises to 3.13 V meanwhile, and once ncas turns CM1 on, CM3 releases the
-charge into FW as a 12 uA pulse. The sag before it comes from the FW
-cancellation sinks, which are on at 1.8 us while pcas keeps CM2 and CM3
-off until 3.65 us. The excursion does not depend on the input (106 mV with
-IN held at VCM) and reads 99 to 108 mV at slow and 130 to 138 mV at fast
-(glitch bench of ``bench/datasheet.toml``, one run per corner at 20 and
-150 mV). The extracted bank also couples 32 fF from en to pc, which kicks
-pc to 3.53 V at tt and 3.84 V at fast for a moment.
+After PD fell, FW first sagged about 19 mV below VCM and then, 2.6 us after
+the release at tt, jumped about 121 mV above abs(IN - VCM) for 0.31 us
+(release bench, tt, extracted mirror bank, before the mend). The conveyor
+woke first and overshot by 210 mV at 0.59 us, and its Z copy pushed about
+3.8 pC through the PMOS steering device into node A. CM1 could not take that
+charge, because its cascode line ncas was made at the end of the chain pb,
+xpref, nio, xnpio, pio, xpncas and reached half its value only at 2.13 us.
+Node A rose to 3.13 V meanwhile, and once ncas turned CM1 on, CM3 released
+the charge into FW as a 12 uA pulse. The sag before it came from the FW
+cancellation sinks, which were on at 1.8 us while pcas kept CM2 and CM3 off
+until 3.65 us. The excursion did not depend on the input and read 99 to
+108 mV at slow and 130 to 138 mV at fast (glitch bench of
+``bench/datasheet.toml``). The drawn bank also coupled 32 fF from en to pc,
+which kicked pc to 3.53 V at tt and 3.84 V at fast.
 
-It is not mended. No row of the specification judges FW before 10 us after
-the release, and FW is inside its 2% band 3.60 us after the release at tt
-(wake_time row). The datasheet gives the excursion and specifies the
-outputs as valid only after the wake-up time. Two mends were found, neither
-tried: hold A at VSS and B at VDD through the existing clamps xoffa and
-xoffb until ncas is up, with a late enable and a wider clamp, or feed ncas
-and pcas outside the nio and pio chain so that they are up before the
-conveyor wakes.
+The mend holds the outputs while the macro wakes and releases them in two
+steps made from the circuit's state:
+
+- A, B, cm3in and cm4in stay at their off rails until rel1, and HP, HN and
+  FW are held at VCM through transmission gates until hold falls. While A
+  and B are held, the Z current of the settling conveyor flows into xoffa
+  or xoffb, and after rel1 the mirror currents flow into the holds.
+- rel1 rises once nio, pio, ncas and pcas are each sensed at half their
+  current or more and a delay made from the reference current has run. X is
+  not compared with IN, because a settled X trails a 150 mV input by up to
+  9 mV and a few-mV window closes whenever a 20 mV input crosses VCM before
+  the conveyor has started. ncas and pcas now take their current from pb and
+  nb directly.
+- hold falls once B, cm3in and cm4in each carry at least half their
+  standing current, sensed by two mirror units on each gate against a
+  quarter of an Io unit.
+- The spine of the drawn bank is ordered by function: the logic nets at its
+  outer edge, VSS between them and every line. Every enable runs only as a
+  gate track of a switch or logic band. The extracted bank now couples
+  0.2 fF or less from en, enb, rel1, rel1b, hold or holdn to any bias line,
+  mirror gate or steering node, against 32 fF from en to pc before (the
+  extracted netlist of the run named below).
+
+The wakeup bench prints the two steps' times and the conveyor's settling
+time, read as the last time that X is more than 2 mV from the X of the
+macro that never powers down. The table gives them from
+``signoff sim signoff/rectifier.toml wakeup --corner tt,slow,fast --at
+amp=0.02,0.15`` (extracted mirror bank, the other cells from their
+schematics).
+
+==========================  =============  =============  =============
+Figure, 20 / 150 mV peak    slow           tt             fast
+==========================  =============  =============  =============
+Conveyor settled (us)       1.06 / 1.08    0.93 / 0.84    0.66 / 0.62
+Step 1, A and B (us)        3.18 / 3.14    2.75 / 2.71    2.33 / 2.30
+Margin (us)                 2.12 / 2.06    1.82 / 1.88    1.67 / 1.68
+Step 2, outputs (us)        6.22 / 6.26    5.34 / 5.39    4.45 / 4.50
+Wake-up time (us)           6.30 / 6.32    5.41 / 5.44    4.52 / 4.55
+wake_over (mV)              0.34 / 0.24    0.36 / 0.28    0.37 / 0.33
+wake_under (mV)             -1.57 / -1.73  -1.47 / -1.46  -1.67 / -1.65
+==========================  =============  =============  =============
+
+FW now stays below its settled waveform until the holds open and never
+falls more than 1.8 mV below VCM. The price is a longer wake-up, 4.5 to
+6.3 us against 2.3 to 5.0 us before, still inside 10 us at every corner.
+
+The restart case (PD raised again 1 us after a release and released again
+2 us later) reads at slow and fast as a single release does: wake_over 0.28
+to 0.36 mV, wake_under -1.66 to -1.77 mV, a wake-up time of 4.53 to 6.31 us
+and a margin of 1.56 to 2.18 us (``signoff sim signoff/rectifier.toml
+restart --corner slow,fast --at amp=0.02,0.15``, extracted mirror bank).
+The tt restart rows are judged in the sign-off run.
+
+3.11 Step-2 sense nodes slowed by their own inverse
+---------------------------------------------------
+
+The first drawn sequence opened the holds only 6.9 to 9.1 us after the
+release (tt, slow and fast at 150 mV, extracted mirror bank, on a
+development copy of the wakeup bench), so the wake-up time reached 9.2 us at
+slow against 10 us. The sense node of cm4in carried 144 fF, 26 fF of it to
+its own inverted output in the next spine column, which slowed it further
+by the Miller effect, and one mirror unit against an eighth of Io left it
+only Io/8 to swing with. The logic nets are now ordered so that no sense
+node has its inverse beside it, the sense and logic bands sit at the
+boundary of the NMOS and PMOS regions, the step-2 devices are placed first
+in their bands, and each sense copy is two mirror units against a quarter
+of Io. The holds now open 4.4 to 6.3 us after the release (table of
+section 3.10).
+
+3.12 An early release of A and B that FW does not show
+------------------------------------------------------
+
+The planted fault early_release makes rel1 from the power-down enable alone,
+so A and B are released and step 2 is armed as PD falls. It was meant to be
+caught by wake_over, but FW does not move: wake_over reads 0.24 mV and
+wake_under -0.07 mV at fast and 150 mV (``signoff sim
+signoff/rectifier.toml wakeup --corner fast --at amp=0.15`` on a copy with
+``tests/faults/early_release.patch`` applied). While the bank's lines are
+down, the mirrors pass no current and step 2's references are off, so the
+holds stay closed until the mirrors have reached their standing levels.
+The same copy reads a first step 0.74 us before the conveyor has settled,
+so the fault is caught by the wake_margin row, which holds that margin to
+0.5 us or more.
 
 4. Testbenches
 ==============
@@ -398,6 +488,34 @@ power-down current from a transient. Two known-answer cases of the
 wake-up time first put the end of their error ramp exactly on the 2 mV
 band at a grid point, so the measure read 9.98 us or 9.99 us by rounding.
 The ramp now crosses the band between grid points, at 29.984 us.
+
+4.8 PD levels timed from the supply current
+-------------------------------------------
+
+The pd_levels bench took its levels at 10% and 90% of the awake supply
+current, so it timed the first PD inverter's own crowbar current, not the
+macro's state. It now reads en, enb and the reference current, and prints
+nothing unless each crosses exactly once on each sweep. Its first version
+printed no figure: ngspice has no ``sum()``, ``v-sweep`` inside a ``let`` is
+read as a subtraction, and a vector made by ``let`` belongs to the plot that
+was current, so it vanished after ``setplot``. Crossings are now counted as
+the mean of a step vector times its length, the sweep is read as
+``v(pd)``, and each value is computed inside its own plot. Six known-answer
+cases (``pd_levels_*``) cover the measure.
+
+4.9 Wake-up figures lost to the uniform grid
+--------------------------------------------
+
+The first wake-up measure with a variable release time printed nothing,
+because the release time was read before the data were put on a uniform
+grid, and ``linearize`` keeps only the vectors that it is given. It is now
+read after. A case of an ideal rectifier then read wake_over 0.314 mV where
+0 was expected, because ngspice's default tolerances let the ideal
+abs(IN - VCM) dip 0.3 mV below zero for one step after a crossing. The
+excursion cases run with tighter tolerances. ``sequence.inc`` placed after
+``wakeup.inc`` found none of its vectors, because the latter left the
+linearized plot current. ``wakeup.inc`` now returns to the transient at its
+end, and the case ``sequence_after_wakeup`` holds that.
 
 5. Departures from the plan
 ===========================
@@ -719,3 +837,41 @@ bank), because the time
 at which FW enters its 2% band depends on the input's phase at the
 release. The characterisation now releases PD at 20 us, like the wakeup
 bench, and reads 3.60 us at 20 mV.
+
+7.3 Model and transistors fed different common modes
+----------------------------------------------------
+
+The model bench gave the model an ideal VCM, while the transistors' VCM pin
+sat behind 10 ohm and moved with the output currents, so about 95% of the
+0.21% and 0.15% agreement was that difference. The model bench now feeds
+the model's VCM through 10 ohm from (x + HP + HN + FW) / 10 kohm, and the
+agreement reads -0.07% and -0.03% at 20 and 150 mV (``make model-params``,
+tt).
+
+7.4 Model bench operating point
+-------------------------------
+
+The model bench's transient took its operating point with PD high and
+reached it only through ngspice's transient fallback. Its transients now
+start as the wakeup bench does, from a supply ramped in 1 us with PD high.
+The DC sweeps and AC runs still reach their operating point only through
+the transient fallback at slow and fast, and in the positive-lobe AC run at
+tt, since the bias cell's new PD stage. This is open. A macro left asleep
+would fail the fit, so no wrong state passes silently.
+
+7.5 Crossing span fitted at 1 V
+-------------------------------
+
+The first fit of the span of the Z node's crossing moved the wrong bound of
+its bisection and read 1000 mV, so the lead T_LEAD was fitted at 373 ns.
+The bisection is mended, and the known-answer cases
+``crossing_span_narrow`` and ``crossing_span_wide`` of
+``tests/run_model.py`` catch it.
+
+7.6 Standing-current error that measured the rounding
+-----------------------------------------------------
+
+The straight lines fitted over 3 to 10 mV of each side took up the rounding
+near zero input, V_ROUND^2 / (2 x), about 1.5 uV of the 1.55 uV read as
+e_FW. The fit now takes the rounding off first, and e_FW reads 0.78 uV at
+tt.

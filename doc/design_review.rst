@@ -11,10 +11,14 @@ Rectifier plan: review record
 ========
 
 The plan of the macro (Rectifier macro: architecture and budgets) was
-reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. Every finding
-below came with a failing case. None eased a limit of the specification. A
-second reading of the plan later added the case numbered S1, and the review
-of the first transistor cut added the cases numbered B1 to B5.
+reviewed before design work by reviewers who had no part in it and who
+worked concrete cases through it by hand. Every finding below came with a
+failing case. None eased a limit of the specification. A second reading of
+the plan later added the case numbered S1, and the review of the first
+transistor cut added the cases numbered B1 to B5. The plan's sections on the
+wake-up, the gain trim and the drawn macro were reviewed in the same way
+(cases W1, W2, H1 and T1), and the review of the built circuit, model and
+drawn mirror bank added the cases M1 to M6, L1 to L3 and C1.
 
 2. Findings
 ===========
@@ -62,9 +66,8 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        steering through-current into every lobe: 8.5% high at 20 mV.
      - medium
      - The error is fitted to FW = G abs(x - os) + e over 3 to 10 mV of the
-       DC sweep. The model is not built yet, so this fix is still to be
-       shown.
-     - ``model_agreement`` at 20 mV, listed in ``signoff/pending``
+       DC sweep.
+     - ``model_agreement`` at 20 mV and ``model_e_fw``
    * - R5
      - Rin and the loads return to the VCM pin. A bench whose input rides on
        that pin hides its impedance, which at 100 ohm takes the lobes 2.9%
@@ -95,8 +98,8 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
      - medium
      - The fault is judged by the start-up row after a supply ramp from
        0 V, and the wake-up bench refuses a reference that does not
-       rectify. The planted fault is not built yet.
-     - ``startup``; the fault is listed in ``signoff/pending``
+       rectify.
+     - the fault ``startup_gate``, caught by ``startup``
    * - S1
      - The loop bench took the phase margin at IN = VCM, where the class-AB
        output stage has its least transconductance. At a 150 mV peak one
@@ -150,3 +153,128 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
      - Every unbuilt part stays listed until it is built. Both are now
        built.
      - ``signoff/pending``
+   * - W1
+     - A and B released once the bank's lines are up but before the
+       conveyor settles (it overshoots X by 210 mV at 0.59 us) pass the
+       21 uA overshoot through CM1 and CM3 into FW: wake_over near 200 mV.
+     - high
+     - A and B are released only once nio, pio, ncas and pcas are sensed at
+       their levels and a delay made from the reference current has run,
+       and the outputs stay held until step 2. The margin from the
+       conveyor's settling to the release is printed at every corner.
+     - ``wake_over`` and ``wake_margin`` at every corner, ``restart_over``
+       at tt, and the fault ``early_release``, caught by ``wake_margin``
+       (design notes, section 3.12)
+   * - W2
+     - A cancellation source cannot share its mirror's cascode line, so the
+       FW sinks are on about 0.6 us before B slews down: FW sits 20 mV
+       below VCM at tt and 26 mV at fast.
+     - high
+     - HP, HN and FW are held at VCM through transmission gates until B,
+       cm3in and cm4in are each sensed at half their standing current or
+       more, after A and B have been released.
+     - ``wake_under`` at every corner and ``restart_under`` at tt
+   * - H1
+     - The conveyor's and the bias cell's MIM capacitors lie between Metal5
+       and TopMetal1, so a LEF that obstructs only Metal1 to Metal4 fails
+       the LEF check and invites a short.
+     - high
+     - Obstructions on Metal5 and TopMetal1 over the capacitors. This comes
+       with the drawn macro and its LEF, which are not built yet.
+     - the LEF check of the top configuration, not built yet
+   * - T1
+     - A trim code picked from a DC slope leaves out the standing-current
+       residue, which takes the trimmed spread to about 0.65% against 0.5%.
+     - medium
+     - The code is picked from the 150 mV mean. This comes with the gain
+       trim, which is not built yet.
+     - ``fw_trimmed``, not built yet
+   * - M1
+     - The model saw an ideal VCM while the transistors' VCM pin sat behind
+       10 ohm, which made about 95% of the 0.21% and 0.15% agreement.
+     - high
+     - The model bench feeds the model's VCM through 10 ohm from the model's
+       own output currents.
+     - ``model_agreement`` (-0.07% and -0.03% at tt, ``make model-params``)
+   * - M2
+     - The model's rows and tests saw only its gain: a swapped offset sign,
+       a halved TAU, a wrong T_WAKE, HP and HN swapped or no PD hold each
+       passed.
+     - high
+     - Rows on the model's HP and HN means and wake-up against the
+       transistors, and a known-answer test of characterise()'s mapping from
+       block figures to parameters.
+     - ``model_hp_mean``, ``model_hn_mean`` and ``model_wake`` at tt, and
+       ``tests/run_model_breaks.sh``, which applies the five breaks to a
+       copy: each is caught by ``tests/run_model.py``, the wrong T_WAKE also
+       by ``model_wake`` and the swap by ``model_hp_mean``. The offset sign,
+       the halved TAU and the missing PD hold move no row (the offset is
+       5.5 uV at tt), outside CI
+   * - M3
+     - The model shipped unfitted defaults, and its T_WAKE of 2 us was
+       shorter than every measured wake-up.
+     - medium
+     - Per-corner parameter files written by ``model/params.py`` from the
+       model bench's runs, with the tt values as the module's defaults.
+     - ``make model-params`` (outside CI, about 25 minutes), and
+       ``model_wake``
+   * - M4
+     - The model bench's operating point failed gmin and source stepping
+       and fell back to a transient.
+     - medium
+     - The model bench's transients start from a supply ramp with PD high,
+       as the wakeup bench does. The DC and AC runs still take the
+       transient fallback at slow and fast (design notes, section 7.4).
+     - the model bench's logs, read at tt, slow and fast
+   * - M5
+     - The model read about 0 where the transistors read +2.11% at 500 kHz
+       and +1.35% (tt) at 1 mV.
+     - medium
+     - The model carries the rounding near zero input, the charge lost at
+       each crossing and the lobes' lead at high frequency.
+     - ``model_fw_low`` at 1 mV, and ``model_fw_fast`` at 500 kHz, which
+       holds a fitted point
+   * - M6
+     - The model's pins were not the macro's, and X or Z on PD, supply
+       limits, clipping and separate lobe gains were not handled.
+     - low
+     - The macro's pins, warnings on the supply and on X or Z at PD,
+       clipping at the rails and a gain for each lobe.
+     - the self-checking bench ``model/rectifier_check.sv`` in ``make
+       check``
+   * - L1
+     - The drawn bank's spine put en beside pc for 171 um (32 fF), which
+       kicked pc to 3.53 to 3.84 V at each release.
+     - medium
+     - The spine is ordered by function, with the logic nets at its outer
+       edge and VSS between them and every line, and every enable runs only
+       in a switch or logic band. The extracted bank couples 0.2 fF or less
+       from any enable to any line.
+     - the extracted netlist of the mirror bank (design notes, section
+       3.10), and ``wake_over`` at every corner
+   * - L2
+     - layout/rules.py measured again the wide-metal spacing that the kit's
+       decks hold, and its tests missed factor-of-two breaks and counted a
+       floating P+ island as a tie.
+     - medium
+     - The wide-metal part is removed. A tie counts only where P+ outside
+       the NWell holds a contact under Metal1.
+     - ``make rules``: a halved reach, a deleted tie and a floating island
+       are among its eight planted cases
+   * - L3
+     - Gate fill of 14% with 28% of the box empty, N Io units centred on the
+       wrong pairs, no dummy beside the steering PMOS, no substrate tie ring,
+       Z loaded on one side, and a swap of two units between groups that
+       passes every check.
+     - medium
+     - Compaction with every group's centroid kept and a per-group centroid
+       check. This comes with the compacted bank, which is not built yet.
+     - not built yet
+   * - C1
+     - The first PD inverter drew 2.29 uA at the fast corner with PD at
+       0.8 VDD, and the PD levels were timed from the supply current.
+     - medium
+     - A PD stage with hysteresis and a diode in series with its input
+       PMOS. The pd_levels bench reads en, enb and the reference current.
+     - ``pd_current_weak`` at fast (7.45 nA), and the pd_levels bench of
+       ``bench/datasheet.toml``

@@ -45,6 +45,19 @@ UNITS = {
     "switch_p":       ("pmos",     0.5,    1.0,     1),
     "hold_n":         ("nmos",     1.0,    1.0,     1),
     "hold_p":         ("pmos",     1.0,    1.0,     1),
+    "n_ref":          ("nmos",     4.0,    4.0,     1),
+    "n_half_ref":     ("nmos",     2.0,    4.0,     1),
+    "p_half_ref":     ("pmos",     4.0,    4.0,     1),
+    "p_quarter_ref":  ("pmos",     2.0,    4.0,     1),
+    "n_quarter_io":   ("nmos",     1.0,   16.0,     1),
+    "p_quarter_io":   ("pmos",     1.0,    8.0,     1),
+    "p_double_mirror": ("pmos",   16.0,    4.0,     1),
+    "n_double_mirror": ("nmos",    8.0,    8.0,     1),
+    "timer_cap":      ("nmos",    10.0,   10.0,     1),
+    "out_hold_n":     ("nmos",     4.0,    0.45,    1),
+    "out_hold_p":     ("pmos",     4.0,    0.45,    1),
+    "logic_n":        ("nmos",     1.0,    1.0,     1),
+    "logic_p":        ("pmos",     2.0,    1.0,     1),
 }
 
 # ----------------------------------------------------------------------
@@ -52,6 +65,14 @@ UNITS = {
 # ----------------------------------------------------------------------
 
 PORTS = ["VDD", "VSS", "VCM", "Z", "HP", "HN", "FW", "nb", "pb", "nc", "pc", "en", "enb"]
+
+# Nets that swing rail to rail: the power-down enables and the wake-up
+# sequence. Their spine columns stand apart from every line, beyond VSS.
+# A sense node never has its own inverse beside it, which would slow it
+# by the Miller effect.
+LOGIC = ["en", "enb", "rel1", "rel1b", "hold", "holdn",
+         "snio", "sncas", "spio", "spcas", "tm", "sb", "scm3", "scm4",
+         "niook", "ncasok", "linesb", "tmb", "rel1_p", "cm4ok", "line1", "line2", "line3", "set1", "set2"]
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -72,10 +93,10 @@ DEVICES = {
     "xnpioc":      ("n_io_cas",      "pio",      "nc",    "npio_m"),
     "xpio":        ("p_io",          "pio_m",    "pio",   "VDD"),
     "xpioc":       ("p_io_cas",      "pio",      "pc",    "pio_m"),
-    "xpncas":      ("p_io",          "pncas_m",  "pio",   "VDD"),
-    "xpncasc":     ("p_io_cas",      "ncas",     "pc",    "pncas_m"),
+    "xpncas":      ("p_ref",         "pncas_m",  "pb",    "VDD"),
+    "xpncasc":     ("p_ref_cas",     "ncas",     "pc",    "pncas_m"),
     "xncasd":      ("weak_diode_n",  "ncas",     "ncas",  "VSS"),
-    "xnpcas":      ("n_io",          "npcas_m",  "nio",   "VSS"),
+    "xnpcas":      ("n_ref",         "npcas_m",  "nb",    "VSS"),
     "xnpcasc":     ("n_io_cas",      "pcas",     "nc",    "npcas_m"),
     "xpcasd":      ("weak_diode_p",  "pcas",     "pcas",  "VDD"),
     "xpa":         ("p_io",          "pa_m",     "pio",   "VDD"),
@@ -91,16 +112,84 @@ DEVICES = {
     "xnfw2c":      ("n_io_cas",      "FW",       "nc",    "nfw2_m"),
     "xphn":        ("p_io",          "phn_m",    "pio",   "VDD"),
     "xphnc":       ("p_io_cas",      "HN",       "pc",    "phn_m"),
-    "xoffa":       ("switch_n",      "a",        "enb",   "VSS"),
-    "xoffcm4in":   ("switch_n",      "cm4in",    "enb",   "VSS"),
     "xoffnio":     ("switch_n",      "nio",      "enb",   "VSS"),
     "xoffpio":     ("switch_p",      "pio",      "en",    "VDD"),
     "xoffncas":    ("switch_n",      "ncas",     "enb",   "VSS"),
-    "xoffb":       ("switch_p",      "b",        "en",    "VDD"),
-    "xoffcm3in":   ("switch_p",      "cm3in",    "en",    "VDD"),
     "xoffpcas":    ("switch_p",      "pcas",     "en",    "VDD"),
     "xoffsp":      ("hold_n",        "sp",       "enb",   "VCM"),
     "xoffsn":      ("hold_p",        "sn",       "en",    "VCM"),
+
+    # wake-up clamps and output holds
+    "xoffa":       ("hold_n",        "a",        "rel1b", "VSS"),
+    "xoffcm4in":   ("switch_n",      "cm4in",    "rel1b", "VSS"),
+    "xoffb":       ("hold_p",        "b",        "rel1",  "VDD"),
+    "xoffcm3in":   ("switch_p",      "cm3in",    "rel1",  "VDD"),
+    "xholdhpn":    ("out_hold_n",    "HP",       "hold",  "VCM"),
+    "xholdhpp":    ("out_hold_p",    "HP",       "holdn", "VCM"),
+    "xholdhnn":    ("out_hold_n",    "HN",       "hold",  "VCM"),
+    "xholdhnp":    ("out_hold_p",    "HN",       "holdn", "VCM"),
+    "xholdfwn":    ("out_hold_n",    "FW",       "hold",  "VCM"),
+    "xholdfwp":    ("out_hold_p",    "FW",       "holdn", "VCM"),
+
+    # step 1 line sensing
+    "xsnio":       ("n_io",          "snio",     "nio",   "VSS"),
+    "xsniop":      ("p_half_ref",    "snio",     "pb",    "VDD"),
+    "xsnior":      ("switch_p",      "snio",     "en",    "VDD"),
+    "xsncas":      ("weak_diode_n",  "sncas",    "ncas",  "VSS"),
+    "xsncasp":     ("p_half_ref",    "sncas",    "pb",    "VDD"),
+    "xsncasr":     ("switch_p",      "sncas",    "en",    "VDD"),
+    "xspio":       ("p_io",          "spio",     "pio",   "VDD"),
+    "xspion":      ("n_half_ref",    "spio",     "nb",    "VSS"),
+    "xspior":      ("switch_n",      "spio",     "enb",   "VSS"),
+    "xspcas":      ("weak_diode_p",  "spcas",    "pcas",  "VDD"),
+    "xspcasn":     ("n_half_ref",    "spcas",    "nb",    "VSS"),
+    "xspcasr":     ("switch_n",      "spcas",    "enb",   "VSS"),
+    "xniop":       ("logic_p",       "niook",    "snio",  "VDD"),
+    "xnion":       ("logic_n",       "niook",    "snio",  "VSS"),
+    "xncasp":      ("logic_p",       "ncasok",   "sncas", "VDD"),
+    "xncasn":      ("logic_n",       "ncasok",   "sncas", "VSS"),
+    "xlinep1":     ("logic_p",       "linesb",   "niook", "VDD"),
+    "xlinep2":     ("logic_p",       "linesb",   "ncasok", "VDD"),
+    "xlinep3":     ("logic_p",       "linesb",   "spio",  "VDD"),
+    "xlinep4":     ("logic_p",       "linesb",   "spcas", "VDD"),
+    "xlinen1":     ("logic_n",       "linesb",   "niook", "line1"),
+    "xlinen2":     ("logic_n",       "line1",    "ncasok", "line2"),
+    "xlinen3":     ("logic_n",       "line2",    "spio",  "line3"),
+    "xlinen4":     ("logic_n",       "line3",    "spcas", "VSS"),
+
+    # step 1 conveyor delay
+    "xtmsrc":      ("p_quarter_ref", "tm",       "pb",    "VDD"),
+    "xtmrst":      ("switch_n",      "tm",       "enb",   "VSS"),
+    "xtmcap":      ("timer_cap",     "VSS",      "tm",    "VSS"),
+    "xtmp":        ("logic_p",       "tmb",      "tm",    "VDD"),
+    "xtmn":        ("logic_n",       "tmb",      "tm",    "VSS"),
+    "xrelp1":      ("logic_p",       "rel1_p",   "linesb", "VDD"),
+    "xrelp2":      ("logic_p",       "rel1",     "tmb",   "rel1_p"),
+    "xreln1":      ("logic_n",       "rel1",     "linesb", "VSS"),
+    "xreln2":      ("logic_n",       "rel1",     "tmb",   "VSS"),
+    "xrelbp":      ("logic_p",       "rel1b",    "rel1",  "VDD"),
+    "xrelbn":      ("logic_n",       "rel1b",    "rel1",  "VSS"),
+
+    # step 2 sensing
+    "xsb":         ("p_double_mirror", "sb",       "b",     "VDD"),
+    "xsbn":        ("n_quarter_io",   "sb",       "nio",   "VSS"),
+    "xsbr":        ("switch_n",      "sb",       "rel1b", "VSS"),
+    "xscm3":       ("p_double_mirror", "scm3",     "cm3in", "VDD"),
+    "xscm3n":      ("n_quarter_io",   "scm3",     "nio",   "VSS"),
+    "xscm3r":      ("switch_n",      "scm3",     "rel1b", "VSS"),
+    "xscm4":       ("n_double_mirror", "scm4",     "cm4in", "VSS"),
+    "xscm4p":      ("p_quarter_io",   "scm4",     "pio",   "VDD"),
+    "xscm4r":      ("switch_p",      "scm4",     "rel1",  "VDD"),
+    "xcm4okp":     ("logic_p",       "cm4ok",    "scm4",  "VDD"),
+    "xcm4okn":     ("logic_n",       "cm4ok",    "scm4",  "VSS"),
+    "xsetp1":      ("logic_p",       "hold",     "sb",    "VDD"),
+    "xsetp2":      ("logic_p",       "hold",     "scm3",  "VDD"),
+    "xsetp3":      ("logic_p",       "hold",     "cm4ok", "VDD"),
+    "xsetn1":      ("logic_n",       "hold",     "sb",    "set1"),
+    "xsetn2":      ("logic_n",       "set1",     "scm3",  "set2"),
+    "xsetn3":      ("logic_n",       "set2",     "cm4ok", "VSS"),
+    "xholdbp":     ("logic_p",       "holdn",    "hold",  "VDD"),
+    "xholdbn":     ("logic_n",       "holdn",    "hold",  "VSS"),
 }
 
 for unit in range(1, 5):
@@ -154,16 +243,33 @@ P_MIRROR_CAS = interleaved(units("xcm3inc"), units("xcm3hpc"), units("xcm3fwc"),
                            units("xcm2inc"), units("xcm2fwc"), units("xcm2outc"))
 
 # Single units pair off symmetric about the middle of the row. A slot of
-# None is a dummy, here over xrepps, which has no cascode.
-N_IO = ["xrepps", "xnfw1", "xnhp", "xnio", "xnpio", "xnb", "xnfw2", "xnpcas"]
-N_IO_CAS = [None, "xnfw1c", "xnhpc", "xnioc", "xnpioc", "xnbc", "xnfw2c", "xnpcasc"]
-P_IO = ["xprepn", "xpa", "xpio", "xphn", "xpncas"]
-P_IO_CAS = ["xprepnc", "xpac", "xpioc", "xphnc", "xpncasc"]
+# None is a dummy: over xrepps, which has no cascode, and in the last slot
+# of each Io row.
+N_IO = ["xrepps", "xnfw1", "xnhp", "xnio", "xnpio", "xnb", "xnfw2", None]
+N_IO_CAS = [None, "xnfw1c", "xnhpc", "xnioc", "xnpioc", "xnbc", "xnfw2c", None]
+P_IO = ["xprepn", "xpa", "xpio", "xphn", None]
+P_IO_CAS = ["xprepnc", "xpac", "xpioc", "xphnc", None]
 
-N_MISC = units("xcm1outt") + ["xnbt", "xncasd", "xsteern", "xoffa", "xoffcm4in",
-                              "xoffnio", "xoffncas", "xoffsp"]
-P_MISC = ["xsteerp", "xpcasd", "xpref", "xprefc", "xoffb", "xoffcm3in", "xoffpcas",
-          "xoffpio", "xoffsn"]
+N_MISC = units("xcm1outt") + ["xnbt", "xncasd", "xsteern", "xnpcas", "xnpcasc"]
+P_MISC = ["xsteerp", "xpcasd", "xpref", "xprefc", "xpncas", "xpncasc"]
+
+# Wake-up devices. The sense bands hold the devices gated by bias lines
+# and mirror gates, the switch bands those that join a line or an output
+# to a rail, and the logic bands the rest. Every enable therefore runs as
+# a gate track of a switch or logic band only, between the band's devices
+# and the next band's tap, never beside a line.
+N_SENSE = ["xscm4", "xsbn", "xscm3n", "xsnio", "xsncas", "xspion", "xspcasn"]
+P_SENSE = ["xscm4p", "xsb", "xscm3", "xsniop", "xsncasp", "xspio", "xspcas", "xtmsrc"]
+N_SWITCH = ["xoffnio", "xoffncas", "xoffsp", "xoffa", "xoffcm4in",
+            "xholdhpn", "xholdhnn", "xholdfwn"]
+P_SWITCH = ["xoffpio", "xoffpcas", "xoffsn", "xoffb", "xoffcm3in",
+            "xholdhpp", "xholdhnp", "xholdfwp"]
+N_LOGIC = ["xsbr", "xscm3r", "xcm4okn", "xsetn1", "xsetn2", "xsetn3", "xholdbn",
+           "xspior", "xspcasr", "xnion", "xncasn", "xlinen1", "xlinen2", "xlinen3", "xlinen4",
+           "xtmrst", "xtmn", "xreln1", "xreln2", "xrelbn", "xtmcap"]
+P_LOGIC = ["xscm4r", "xcm4okp", "xsetp1", "xsetp2", "xsetp3", "xholdbp",
+           "xsnior", "xsncasr", "xniop", "xncasp", "xlinep1", "xlinep2", "xlinep3", "xlinep4",
+           "xtmp", "xrelp1", "xrelp2", "xrelbp"]
 
 # Rows from the bottom up, NMOS first, then PMOS in one NWell. A row
 # wider than MAX_ROW_WIDTH is folded into equal rows, which keeps each
@@ -177,6 +283,12 @@ ROWS = [
     ("n_io_cas",      "nmos", "n_io_cas",      N_IO_CAS),
     ("n_misc",        "nmos", None,            N_MISC),
     ("n_replica",     "nmos", "replica_n",     ["xrepn"]),
+    ("n_switch",      "nmos", None,            N_SWITCH),
+    ("n_logic",       "nmos", None,            N_LOGIC),
+    ("n_sense",       "nmos", None,            N_SENSE),
+    ("p_sense",       "pmos", None,            P_SENSE),
+    ("p_logic",       "pmos", None,            P_LOGIC),
+    ("p_switch",      "pmos", None,            P_SWITCH),
     ("p_replica",     "pmos", "replica_p",     ["xrepp"]),
     ("p_misc",        "pmos", None,            P_MISC),
     ("p_io_cas",      "pmos", "p_io_cas",      P_IO_CAS),
@@ -638,8 +750,12 @@ def build():
     count = {}
     for track in tracks:
         count[track.net] = count.get(track.net, 0) + 1
-    inner = sorted(net for net in count if count[net] > 1 and net not in PORTS)
-    columns = PORTS + inner
+    # Left to right: the logic nets, VSS as a shield, supplies and signals,
+    # bias lines, then the bank's own lines.
+    leaving = [net for net in count if count[net] > 1]
+    logic = [net for net in LOGIC if net in leaving or net in PORTS]
+    lines = sorted(net for net in leaving if net not in PORTS and net not in LOGIC)
+    columns = logic + ["VSS", "VDD", "VCM", "Z", "HP", "HN", "FW", "nb", "pb", "nc", "pc"] + lines
     spine = {net: -TAP_OVERHANG - SPINE_CLEAR - (len(columns) - 1 - index) * SPINE_PITCH
              for index, net in enumerate(columns)}
 

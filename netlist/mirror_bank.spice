@@ -46,10 +46,12 @@ xpioc        pio      pc       pio_m    VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=
 * Mirror cascode lines
 * ----------------------------------------------------------------------
 
-xpncas       pncas_m  pio      VDD      VDD  sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; Io unit, 1 uA
+* Both lines draw their current from pb and nb directly, not from the end of the
+* Io chain, so they come up beside nio and the first release step is not held back.
+xpncas       pncas_m  pb       VDD      VDD  sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pb unit, 1 uA straight from the reference
 xpncasc      ncas     pc       pncas_m  VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pc cascode unit
 xncasd       ncas     ncas     VSS      VSS  sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; weak diode, bottom Vds clear of triode at 16 uA, slow
-xnpcas       npcas_m  nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, 1 uA
+xnpcas       npcas_m  nb       VSS      VSS  sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nb unit, 1 uA straight from the reference
 xnpcasc      pcas     nc       npcas_m  VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
 xpcasd       pcas     pcas     VDD      VDD  sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; weak diode, sets the P mirror bottom Vds
 
@@ -181,16 +183,123 @@ xphnc        HN       pc       phn_m    VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=
 * Power-down
 * ----------------------------------------------------------------------
 
-xoffa        a        enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
-xoffcm4in    cm4in    enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
 xoffnio      nio      enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
 xoffpio      pio      en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
 xoffncas     ncas     enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
-xoffb        b        en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
-xoffcm3in    cm3in    en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
 xoffpcas     pcas     en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
 xoffsp       sp       enb      VCM      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; holds sp at VCM
 xoffsn       sn       en       VCM      VDD  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; holds sn at VCM
+
+* ----------------------------------------------------------------------
+* Wake-up: steering nodes and mirror gates held until release
+* ----------------------------------------------------------------------
+
+* A, B and the two output mirror gates stay at their off rails until rel1, so
+* the conveyor's Z current lands in xoffa or xoffb while it settles.
+xoffa        a        rel1b    VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; sinks a 15 uA Z current with A under 0.25 V
+xoffcm4in    cm4in    rel1b    VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
+xoffb        b        rel1     VDD      VDD  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; sources a 15 uA Z current with B within 0.25 V of VDD
+xoffcm3in    cm3in    rel1     VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
+
+* ----------------------------------------------------------------------
+* Wake-up: outputs held at VCM until hold falls
+* ----------------------------------------------------------------------
+
+* Each hold carries the cancellation currents and, after rel1, the mirror
+* currents, and the 10 kohm loads stay in parallel, so short transmission gates
+* suffice.
+xholdhpn     HP       hold     VCM      VSS  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; short for little channel charge on release
+xholdhpp     HP       holdn    VCM      VDD  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xholdhnn     HN       hold     VCM      VSS  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; short for little channel charge on release
+xholdhnp     HN       holdn    VCM      VDD  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xholdfwn     FW       hold     VCM      VSS  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; short for little channel charge on release
+xholdfwp     FW       holdn    VCM      VDD  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------
+* Wake-up step 1: lines sensed at their levels
+* ----------------------------------------------------------------------
+
+* Each line is copied by a device of its own diode's shape and compared with half
+* its current from pb or nb. In power-down each sense node is reset to not-up.
+xsnio        snio     nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; copy of xnio, Io at its level
+xsniop       snio     pb       VDD      VDD  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; half a pb unit, trips at half of Io
+xsnior       snio     en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+xsncas       sncas    ncas     VSS      VSS  sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; copy of xncasd
+xsncasp      sncas    pb       VDD      VDD  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; half a pb unit
+xsncasr      sncas    en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+xspio        spio     pio      VDD      VDD  sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; copy of xpio, Io at its level
+xspion       spio     nb       VSS      VSS  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; half an nb unit
+xspior       spio     enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+xspcas       spcas    pcas     VDD      VDD  sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; copy of xpcasd
+xspcasn      spcas    nb       VSS      VSS  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; half an nb unit
+xspcasr      spcas    enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+
+* lines_ok
+xniop        niook    snio     VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; logic, L of 1 um for low leakage
+xnion        niook    snio     VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xncasp       ncasok   sncas    VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xncasn       ncasok   sncas    VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlinep1      linesb   niook    VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlinep2      linesb   ncasok   VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlinep3      linesb   spio     VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlinep4      linesb   spcas    VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlinen1      linesb   niook    line1    VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlinen2      line1    ncasok   line2    VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlinen3      line2    spio     line3    VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlinen4      line3    spcas    VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------
+* Wake-up step 1: conveyor settling time
+* ----------------------------------------------------------------------
+
+* X is not compared with IN: a window of a few mV closes each time a 20 mV input
+* crosses VCM before the conveyor has started, and a settled X trails a 150 mV
+* input by up to 9 mV. Compensation capacitors that kept their charge would still
+* start empty after a supply ramp. The conveyor's settling is therefore covered
+* by a delay made from the same reference current that slews it. The delay runs
+* from pb coming up, beside the line sensing, and the wakeup bench prints its
+* margin at every corner.
+xtmsrc       tm       pb       VDD      VDD  sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; a quarter pb unit, 0.25 uA
+xtmrst       tm       enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+xtmcap       VSS      tm       VSS      VSS  sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 100 um2 of gate, VDD/2 about 2.5 us after release
+xtmp         tmb      tm       VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtmn         tmb      tm       VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* rel1 = lines_ok and the delay done
+xrelp1       rel1_p   linesb   VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrelp2       rel1     tmb      rel1_p   VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreln1       rel1     linesb   VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreln2       rel1     tmb      VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrelbp       rel1b    rel1     VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrelbn       rel1b    rel1     VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------
+* Wake-up step 2: B, cm3in and cm4in sensed at their standing levels
+* ----------------------------------------------------------------------
+
+* Two mirror units on each gate carry Io/2 at the standing level against Io/4
+* from nio or pio. Every sense node is reset to not-settled until rel1.
+xsb          sb       b        VDD      VDD  sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; two CM2 units, Io/2 at the standing level
+xsbn         sb       nio      VSS      VSS  sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; a quarter Io unit, trips at half the standing level
+xsbr         sb       rel1b    VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+xscm3        scm3     cm3in    VDD      VDD  sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; two CM3 units
+xscm3n       scm3     nio      VSS      VSS  sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; a quarter Io unit
+xscm3r       scm3     rel1b    VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+xscm4        scm4     cm4in    VSS      VSS  sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; two CM4 units
+xscm4p       scm4     pio      VDD      VDD  sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; a quarter Io unit
+xscm4r       scm4     rel1     VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
+
+* hold = not (sb and scm3 and not scm4)
+xcm4okp      cm4ok    scm4     VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; logic, L of 1 um for low leakage
+xcm4okn      cm4ok    scm4     VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsetp1       hold     sb       VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsetp2       hold     scm3     VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsetp3       hold     cm4ok    VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsetn1       hold     sb       set1     VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsetn2       set1     scm3     set2     VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsetn3       set2     cm4ok    VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdbp      holdn    hold     VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xholdbn      holdn    hold     VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------
 * Matched unit groups
@@ -201,9 +310,10 @@ xoffsn       sn       en       VCM      VDD  sg13_hv_pmos w=1u l=1u as=0.34p ad=
 *   P mirror units (8/4 with 16/2 cascode): xcm3in1-4, xcm3hp1-4, xcm3fw1-4,
 *                                           xcm2in1-4, xcm2fw1-4, xcm2out1-4
 *   N Io units (4/16 with 4/1 cascode):     xnio, xnpio, xnb, xnhp, xnfw1, xnfw2,
-*                                           xnpcas, and xrepps without its cascode
-*   P Io units (4/8 with 8/1 cascode):      xpio, xpa, xphn, xpncas, xprepn
-* The reference xpref, the upper cascodes (xcm1outt1-4, xnbt) and the weak
-* cascode-line diodes need no matching.
+*                                           and xrepps without its cascode
+*   P Io units (4/8 with 8/1 cascode):      xpio, xpa, xphn, xprepn
+* The reference xpref, the cascode-line feeds xpncas and xnpcas, the upper
+* cascodes (xcm1outt1-4, xnbt), the weak cascode-line diodes and the wake-up
+* devices need no matching.
 
 .ends mirror_bank

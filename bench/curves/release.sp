@@ -28,7 +28,7 @@ cfw   fw    0     1p
 .option method=gear reltol=1e-4
 .control
 save v(in) v(vcm) v(fw) v(pd)
-tran 10n 46u 0 20n
+tran 10n 51u 0 20n
 
 * waveform into the run folder
 set wr_singlescale
@@ -36,10 +36,11 @@ set wr_vecnames
 wrdata release.dat v(in) v(vcm) v(fw) v(pd)
 
 * ----------------------------------------------------------------------
-* Output asleep, its wake from 20 to 25 us, and the next whole period
+* Output asleep, its wake from 20 to 25 us, and a whole period after it
 * ----------------------------------------------------------------------
-* The period from 25 to 45 us starts 5 us after the edge, a quarter period
-* into the sine, and a whole period holds the same mean at any phase.
+* The outputs are held for up to about 6.3 us after the edge, so the period
+* from 30 to 50 us starts after every corner's wake-up. A whole period holds
+* the same mean at any phase.
 let fwdev = v(fw) - v(vcm)
 let fwabs = abs(fwdev)
 let fwerr = fwdev - abs(v(in) - v(vcm))
@@ -48,15 +49,16 @@ let dt    = time[1] - time[0]
 let n0    = floor(15u / dt + 0.5)
 let n1    = floor(20u / dt + 0.5)
 let n2    = floor(25u / dt + 0.5)
-let n3    = floor(45u / dt + 0.5)
-if length(time) le n3
-  echo "release: the transient ends before 45 us, no figure printed"
+let n3    = floor(30u / dt + 0.5)
+let n4    = floor(50u / dt + 0.5)
+if length(time) le n4
+  echo "release: the transient ends before 50 us, no figure printed"
 else
   let asleep = 1e6 * vecmax(fwabs[n0, n1 - 1])
   let over   = 1e3 * vecmax(fwerr[n1, n2])
   let under  = 1e3 * vecmin(fwerr[n1, n2])
   let lowest = 1e3 * vecmin(fwdev[n1, n2])
-  let fw_err = 100 * (mean(fwdev[n2, n3 - 1]) / (2 * peak / pi) - 1)
+  let fw_err = 100 * (mean(fwdev[n3, n4 - 1]) / (2 * peak / pi) - 1)
   echo "fw_asleep_uv = $&asleep"
   echo "fw_over_mv = $&over"
   echo "fw_under_mv = $&under"

@@ -268,6 +268,7 @@ bfw   fw    0     v = v(vcm) + abs($X) + v(e)
 
 .control
 tran 10n 71u 0 20n
+set release = 20u
 .endc
 .include bench/measure/wakeup.inc
 .end
@@ -278,11 +279,220 @@ EOF
 # The 10 mV error falls through 2 mV at 29.984 us on its ramp, so the last
 # grid point outside 2 mV is 29.98 us and the wake-up time 9.99 us. A 3 mV
 # error from 40 to 45 us moves it to 25.01 us.
-wakeup_case wakeup_high     "abs($X)"     1m    "err_pct 1.0 0.001"  "wake_us 9.99 0.006"
+wakeup_case wakeup_high     "abs($X)"     1m    "err_pct 1.0 0.001"  "wake_us 9.99 0.006" "wake_over_mv 10 0.001"
 wakeup_case wakeup_low      "abs($X)"     -1.5m "err_pct 1.5 0.001"  "wake_us 9.99 0.006"
 wakeup_case wakeup_late     "abs($X)"     3m    "err_pct 3.0 0.001"  "wake_us 25.01 0.006"
 wakeup_case wakeup_late_neg "abs($X)"     -3m   "err_pct 3.0 0.001"  "wake_us 25.01 0.006"
 wakeup_case wakeup_badref   "0.9*abs($X)" 1m    "none"
+
+# ----------------------------------------------------------------------
+# Wake-up excursions, also from a second release
+# ----------------------------------------------------------------------
+# The released output is the ideal one plus a known error e (a PWL list).
+# FOLLOW tracks the input throughout. HELD stays at VCM until just after
+# the 10 us window, as an output held while the macro wakes, so its lowest
+# point is the error alone. The error lists put corners on the zero
+# crossings of the input inside the window, so that a time point falls
+# exactly where FOLLOW is at VCM.
+FOLLOW="abs($X)"
+HELD20="(time > 30.5u ? abs($X) : 0)"
+HELD23="(time > 33.5u ? abs($X) : 0)"
+
+excursion_case() {
+  local name=$1 about=$2 release=$3 tstop=$4 fw=$5 error=$6
+  shift 6
+  local setting="set release = $release"
+  [[ $release == - ]] && setting="* no release time"
+  {
+    banner "$name" "$about"
+    expects "$@"
+    cat <<EOF
+.param amp=0.1
+.csparam peak = {amp}
+
+* reference output and a released one with a known error
+vcm   vcm   0     1.65
+vcmr  vcmr  0     1.65
+vx    in    vcm   sin(0 {amp} 50k)
+verr  e     0     pwl($error)
+bfwr  fwr   0     v = v(vcmr) + abs($X)
+bfw   fw    0     v = v(vcm) + $fw + v(e)
+
+* Tight tolerances, because the default ones accept abs() of the input up
+* to 0.3 mV below zero on the first time step past a zero crossing.
+.option reltol=1e-7 vntol=1e-10
+
+.control
+tran 10n $tstop 0 20n
+$setting
+.endc
+.include bench/measure/wakeup.inc
+.end
+EOF
+  } > "$name.sp"
+}
+
+wake() {
+  excursion_case "$1" "Known-answer case of the wake-up excursions" "${@:2}"
+}
+
+restart() {
+  excursion_case "$1" "Known-answer case of the wake-up after a second release" "${@:2}"
+}
+
+# Two pulses above the settled waveform in either order, and two sags of a
+# held output in either order, where the larger one must be read. Every
+# figure is expected within 1 uV, so a factor of 2, a swapped sign or a
+# figure in volts fails.
+wake wakeup_over_first 20u 71u "$FOLLOW" \
+  "0 0 20u 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0 27u 0 27.01u 25m 27.3u 25m 27.31u 0 30u 0" \
+  "wake_over_mv 40 0.001" "wake_under_mv 0 0.001"
+wake wakeup_over_last  20u 71u "$FOLLOW" \
+  "0 0 20u 0 21u 0 21.01u 25m 21.3u 25m 21.31u 0 27u 0 27.01u 40m 27.3u 40m 27.31u 0 30u 0" \
+  "wake_over_mv 40 0.001" "wake_under_mv 0 0.001"
+wake wakeup_sag_first  20u 71u "$HELD20" \
+  "0 0 21u 0 21.01u -19m 21.5u -19m 21.51u 0 27u 0 27.01u -12m 27.5u -12m 27.51u 0" \
+  "wake_under_mv -19 0.001" "wake_over_mv 0 0.001"
+wake wakeup_sag_last   20u 71u "$HELD20" \
+  "0 0 21u 0 21.01u -12m 21.5u -12m 21.51u 0 27u 0 27.01u -19m 27.5u -19m 27.51u 0" \
+  "wake_under_mv -19 0.001" "wake_over_mv 0 0.001"
+
+# An output 5 mV below its settled waveform over the whole window reads 0
+# over, not -5 mV.
+wake wakeup_below      20u 71u "$FOLLOW" \
+  "0 -5m 20u -5m 30u -5m 30.2u -5m 30.21u 0" \
+  "wake_over_mv 0 0.001" "wake_under_mv -5 0.001"
+
+# Pulses and sags before the release and just after the window must be
+# ignored. Only the 3 mV pulse at 25 us is inside.
+wake wakeup_outside    20u 71u "$FOLLOW" \
+  "0 0 15u 0 15.01u 80m 15.3u 80m 15.31u 0 19.6u 0 19.61u -50m 19.94u -50m 19.95u 0 20u 0 25u 0 25.01u 3m 25.3u 3m 25.31u 0 30u 0 30.05u 0 30.06u -50m 30.4u -50m 30.41u 0 30.5u 0 30.51u 60m 30.8u 60m 30.81u 0" \
+  "wake_over_mv 3 0.001" "wake_under_mv 0 0.001"
+
+wake wakeup_short      20u 69u "$FOLLOW" "0 0 20u 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0 30u 0" "none"
+wake wakeup_norelease  -   71u "$FOLLOW" "0 0 20u 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0 30u 0" "none"
+
+# Released at 23 us after a first wake from 20 us. The first wake's pulse
+# and sag must be ignored. The 12 mV pulse ends on a ramp from 24.30 to
+# 24.31 us, so the wake-up time is 1.31 us from the second release.
+restart restart_over   23u 74u "$FOLLOW" \
+  "0 0 21u 0 21.01u 80m 21.3u 80m 21.31u 0 23u 0 24u 0 24.01u 12m 24.3u 12m 24.31u 0 30u 0" \
+  "wake_over_mv 12 0.001" "wake_under_mv 0 0.001" "wake_us 1.31 0.006"
+restart restart_sag    23u 74u "$HELD23" \
+  "0 0 21u 0 21.01u -50m 21.5u -50m 21.51u 0 25u 0 25.01u -14m 25.4u -14m 25.41u 0" \
+  "wake_under_mv -14 0.001" "wake_over_mv 0 0.001"
+restart restart_short  23u 72u "$FOLLOW" \
+  "0 0 21u 0 21.01u 80m 21.3u 80m 21.31u 0 23u 0 24u 0 24.01u 12m 24.3u 12m 24.31u 0 30u 0" "none"
+
+# ----------------------------------------------------------------------
+# Release sequence
+# ----------------------------------------------------------------------
+sequence_case() {
+  local name=$1 release=$2 tstop=$3 step=$4 hold=$5 apart=$6
+  shift 6
+  local setting="set release = $release"
+  [[ $release == - ]] && setting="* no release time"
+  {
+    banner "$name" "Known-answer case of the release sequence"
+    expects "$@"
+    cat <<EOF
+
+* supply, the two release lines, and X of both macros apart by a known amount
+vdd   vdd   0     3.3
+vrel1 rel1  0     pwl($step)
+vhold hold  0     pwl($hold)
+vxr   xr    0     sin(1.65 0.1 50k)
+vx    x     xr    pwl($apart)
+
+.control
+tran 10n $tstop 0 20n
+$setting
+let supply       = v(vdd)
+let step_line    = v(rel1)
+let hold_line    = v(hold)
+let conveyor     = v(x)
+let conveyor_ref = v(xr)
+.endc
+.include bench/measure/sequence.inc
+.end
+EOF
+  } > "$name.sp"
+}
+
+# Step 1 crosses VDD/2 at 21.55 us and the holds at 23.05 us. X is last
+# 2 mV apart at 21.27 us, on the ramp from 20 mV at 21.0 us to 0 at
+# 21.3 us. The 300 mV before the release and the 5 mV blip after the
+# window must be ignored.
+STEP="0 0 21.5u 0 21.6u 3.3"
+HOLD="0 3.3 23u 3.3 23.1u 0"
+APART="0 0.3 19.9u 0.3 20u 0 20.3u 0 20.6u 0.2 20.9u -0.05 21u 0.02 21.3u 0 30.5u 0 30.6u 5m 30.7u 0"
+sequence_case sequence_known 20u 31u "$STEP" "$HOLD" "$APART" \
+  "release_us 1.55 1e-4" "hold_us 3.05 1e-4" "conveyor_us 1.27 1e-4" "margin_us 0.28 1e-4"
+
+# Step 1 before the conveyor has settled, with X last below the reference
+# by 2 mV at 21.54 us, on a ramp from -20 mV at 21.0 us to 0 at 21.6 us.
+sequence_case sequence_early_step 20u 31u "0 0 21.3u 0 21.4u 3.3" "$HOLD" \
+  "0 0.3 19.9u 0.3 20u 0 20.3u 0 20.6u 0.2 20.9u 0.05 21u -0.02 21.6u 0" \
+  "release_us 1.35 1e-4" "hold_us 3.05 1e-4" "conveyor_us 1.54 1e-4" "margin_us -0.19 1e-4"
+
+# Released at 23 us after a first wake from 20 us, in which step 1 and the
+# holds were released and then reset as PD rose again at 21.05 us.
+sequence_case sequence_restart 23u 34u \
+  "0 0 20.5u 0 20.6u 3.3 21.05u 3.3 21.15u 0 24.2u 0 24.3u 3.3" \
+  "0 3.3 20.8u 3.3 20.9u 0 21.05u 0 21.15u 3.3 25.5u 3.3 25.6u 0" \
+  "0 0.3 20u 0.3 20.3u 0.2 20.6u 0 21u 0 21.2u 0.3 23u 0.3 23.5u 0.1 24u 0" \
+  "release_us 1.25 1e-4" "hold_us 2.55 1e-4" "conveyor_us 0.99 1e-4" "margin_us 0.26 1e-4"
+
+# No figure is printed without a release time, for a transient that ends
+# before 10 us after the release, for step 1 already high or the outputs not
+# held at the release, for a step that never comes, or for X still apart at
+# the end of the window.
+sequence_case sequence_norelease  -   31u "$STEP" "$HOLD" "$APART" "none"
+sequence_case sequence_short      20u 29u "$STEP" "$HOLD" "$APART" "none"
+sequence_case sequence_step_high  20u 31u "0 3.3" "$HOLD" "$APART" "none"
+sequence_case sequence_not_held   20u 31u "$STEP" "0 0" "$APART" "none"
+sequence_case sequence_no_step    20u 31u "0 0" "$HOLD" "$APART" "none"
+sequence_case sequence_held_on    20u 31u "$STEP" "0 3.3" "$APART" "none"
+sequence_case sequence_unsettled  20u 31u "$STEP" "$HOLD" "0 0.3 19.9u 0.3 20u 0 20.3u 0 20.6u 0.2 21.3u 5m" "none"
+
+# Read after the wake-up measurement, which must return to the transient's
+# plot from its uniform grid.
+{
+  banner sequence_after_wakeup "Known-answer case of the release sequence after the wake-up measurement"
+  expects "wake_over_mv 40 0.001" "release_us 1.55 1e-4" "hold_us 3.05 1e-4" "conveyor_us 1.27 1e-4" "margin_us 0.28 1e-4"
+  cat <<EOF
+.param amp=0.1
+.csparam peak = {amp}
+
+* released and reference outputs, 40 mV apart from 21.0 to 21.3 us
+vcm   vcm   0     1.65
+vcmr  vcmr  0     1.65
+vx    in    vcm   sin(0 {amp} 50k)
+verr  e     0     pwl(0 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0)
+bfwr  fwr   0     v = v(vcmr) + abs($X)
+bfw   fw    0     v = v(vcm) + abs($X) + v(e)
+
+* supply, the two release lines, and X of both macros
+vdd   vdd   0     3.3
+vrel1 rel1  0     pwl($STEP)
+vhold hold  0     pwl($HOLD)
+vxr   xr    0     sin(1.65 0.1 50k)
+vdx   x     xr    pwl($APART)
+
+.control
+tran 10n 71u 0 20n
+set release = 20u
+let supply       = v(vdd)
+let step_line    = v(rel1)
+let hold_line    = v(hold)
+let conveyor     = v(x)
+let conveyor_ref = v(xr)
+.endc
+.include bench/measure/wakeup.inc
+.include bench/measure/sequence.inc
+.end
+EOF
+} > sequence_after_wakeup.sp
 
 # ----------------------------------------------------------------------
 # Mirror bank gain
@@ -366,3 +576,79 @@ tran 10n 21u 0 50n
 .end
 EOF
 } > powerdown_known.sp
+
+# ----------------------------------------------------------------------
+# PD levels
+# ----------------------------------------------------------------------
+# Ideal state signals switch on a 10 mV tanh edge at given PD levels, one
+# set for the rising sweep and one for the falling sweep. Arguments: name,
+# description, the rising levels of en, enb and iref, the falling levels
+# of en, enb and iref, the awake current, then the expect lines.
+edge_down() { echo "(1 - tanh((v(pd) - $1) / 0.01))"; }
+edge_up()   { echo "(1 + tanh((v(pd) - $1) / 0.01))"; }
+
+pd_case() {
+  local name=$1 text=$2 up_en=$3 up_enb=$4 up_ref=$5 dn_en=$6 dn_enb=$7 dn_ref=$8 awake=$9
+  shift 9
+  {
+    banner "$name" "$text"
+    expects "$@"
+    echo
+    echo ".csparam vmax = 3.3"
+    echo "vpd   pd    0     0"
+    echo
+    echo "* state on the rising sweep"
+    echo "ben1  en1   0     v = 1.65 * $(edge_down "$up_en")"
+    echo "benb1 enb1  0     v = 1.65 * $(edge_up "$up_enb")"
+    echo "bref1 ref1  0     v = $awake / 2 * $(edge_down "$up_ref")"
+    echo
+    echo "* state on the falling sweep"
+    echo "ben2  en2   0     v = 1.65 * $(edge_down "$dn_en")"
+    echo "benb2 enb2  0     v = 1.65 * $(edge_up "$dn_enb")"
+    echo "bref2 ref2  0     v = $awake / 2 * $(edge_down "$dn_ref")"
+    echo
+    echo ".control"
+    echo "dc vpd 0 3.3 5m"
+    echo "set up_plot = \$curplot"
+    echo "let level = v(pd)"
+    echo "let en    = ${EN1:-v(en1)}"
+    echo "let enb   = v(enb1)"
+    echo "let iref  = v(ref1)"
+    echo
+    echo "dc vpd 3.3 0 -5m"
+    [ -n "${NODOWN:-}" ] || echo "set down_plot = \$curplot"
+    echo "let level = v(pd)"
+    echo "let en    = v(en2)"
+    echo "let enb   = v(enb2)"
+    echo "let iref  = v(ref2)"
+    echo ".endc"
+    echo ".include bench/measure/pd_levels.inc"
+    echo ".end"
+  } > "$name.sp"
+}
+
+pd_case pd_levels_known "Known-answer case of the PD levels, iref last down and first up" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u \
+  "ref_ua 2 0.001" "pd_off_v 1.85 0.002" "pd_off_spread_mv 50 2" "pd_on_v 1.38 0.002" "pd_on_spread_mv 70 2"
+
+pd_case pd_levels_order "Known-answer case of the PD levels, en last down and enb first up" \
+  1.95 1.82 1.80  1.40 1.30 1.38  1u \
+  "ref_ua 1 0.001" "pd_off_v 1.95 0.002" "pd_off_spread_mv 150 2" "pd_on_v 1.30 0.002" "pd_on_spread_mv 100 2"
+
+pd_case pd_levels_stuck "PD levels of a macro that never wakes on the falling sweep" \
+  1.80 1.82 1.85  -1 1.45 1.38  2u \
+  "none"
+
+pd_case pd_levels_asleep "PD levels of a macro without reference current at 0 V" \
+  1.80 1.82 1.85  1.40 1.45 1.38  0 \
+  "none"
+
+EN1="v(en1) * (1 - 0.9 * (abs(v(pd) - 1.0) lt 0.1))" \
+pd_case pd_levels_chatter "PD levels of an en that dips below half supply on the rising sweep" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u \
+  "none"
+
+NODOWN=1 \
+pd_case pd_levels_unset "PD levels without the falling sweep's plot named" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u \
+  "none"
