@@ -118,12 +118,12 @@ DEVICES = {
     "xoffpcas":    ("switch_p",      "pcas",     "en",    "VDD"),
     "xoffsp":      ("hold_n",        "sp",       "enb",   "VCM"),
     "xoffsn":      ("hold_p",        "sn",       "en",    "VCM"),
+    "xoffa":       ("switch_n",      "a",        "enb",   "VSS"),
+    "xoffcm4in":   ("switch_n",      "cm4in",    "enb",   "VSS"),
+    "xoffb":       ("switch_p",      "b",        "en",    "VDD"),
+    "xoffcm3in":   ("switch_p",      "cm3in",    "en",    "VDD"),
 
-    # wake-up clamps and output holds
-    "xoffa":       ("hold_n",        "a",        "rel1b", "VSS"),
-    "xoffcm4in":   ("switch_n",      "cm4in",    "rel1b", "VSS"),
-    "xoffb":       ("hold_p",        "b",        "rel1",  "VDD"),
-    "xoffcm3in":   ("switch_p",      "cm3in",    "rel1",  "VDD"),
+    # output holds
     "xholdhpn":    ("out_hold_n",    "HP",       "hold",  "VCM"),
     "xholdhpp":    ("out_hold_p",    "HP",       "holdn", "VCM"),
     "xholdhnn":    ("out_hold_n",    "HN",       "hold",  "VCM"),

@@ -11,16 +11,13 @@
 * Power-down input and inverters
 * ----------------------------------------------------------------------
 
-* The input PMOS has a diode between its source and VDD, so a high PD level must
-* hold off two thresholds in series rather than one. At 0.8 VDD both stay in weak
-* inversion and the stage draws only a few nanoamperes. The keeper pulls pdinv to
-* VDD while awake and gives the stage its hysteresis, and pdbuf drives the two
-* inverters from full-swing levels.
+* The input stage is current-starved: with PD at 0.8 VDD its narrow, long PMOS sits
+* near its threshold and passes tens of nanoamperes at the fast corner. A stage with
+* a keeper or a series diode drew less, but its slow or bistable node left ngspice's
+* operating point to the transient fallback in every bench, so it is not used.
 
-xmpdtop  pdtop pdtop VDD   VDD   sg13_hv_pmos w=4u   l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; diode, a second threshold for a weak high level
-xmpdinp  pdinv PD    pdtop VDD   sg13_hv_pmos w=4u   l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; wide, keeps the wake level near 0.4 VDD at slow
-xmpdinn  pdinv PD    VSS   VSS   sg13_hv_nmos w=0.5u l=10u   ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; weak, so the keeper holds pdinv up to 0.55 VDD
-xmpdkeep pdinv pdbuf VDD   VDD   sg13_hv_pmos w=0.3u l=8u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper, sets the hysteresis
+xmpdinp  pdinv PD    VDD   VDD   sg13_hv_pmos w=0.5u l=4u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; starved, about 65 nA with PD at 0.8 VDD at fast
+xmpdinn  pdinv PD    VSS   VSS   sg13_hv_nmos w=1u   l=2u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; four times the PMOS's W/L
 xmpdbp   pdbuf pdinv VDD   VDD   sg13_hv_pmos w=2u   l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; logic, L of 1 um for low leakage
 xmpdbn   pdbuf pdinv VSS   VSS   sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; logic, L of 1 um for low leakage
 
@@ -124,7 +121,6 @@ xmoffpc  pc    en    VDD   VDD   sg13_hv_pmos w=1u   l=1u    ng=1 as=0.34p  ad=0
 * Wire loads
 * ----------------------------------------------------------------------
 
-xcpdtop  pdtop VSS   cparasitic c=2f
 xcpdinv  pdinv VSS   cparasitic c=2f
 xcpdbuf  pdbuf VSS   cparasitic c=3f
 xcrefp   refp  VSS   cparasitic c=10f

@@ -187,27 +187,19 @@ xoffnio      nio      enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p a
 xoffpio      pio      en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
 xoffncas     ncas     enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
 xoffpcas     pcas     en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
+xoffa        a        enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
+xoffcm4in    cm4in    enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
+xoffb        b        en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
+xoffcm3in    cm3in    en       VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
 xoffsp       sp       enb      VCM      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; holds sp at VCM
 xoffsn       sn       en       VCM      VDD  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; holds sn at VCM
-
-* ----------------------------------------------------------------------
-* Wake-up: steering nodes and mirror gates held until release
-* ----------------------------------------------------------------------
-
-* A, B and the two output mirror gates stay at their off rails until rel1, so
-* the conveyor's Z current lands in xoffa or xoffb while it settles.
-xoffa        a        rel1b    VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; sinks a 15 uA Z current with A under 0.25 V
-xoffcm4in    cm4in    rel1b    VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VSS
-xoffb        b        rel1     VDD      VDD  sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; sources a 15 uA Z current with B within 0.25 V of VDD
-xoffcm3in    cm3in    rel1     VDD      VDD  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; pulls the gate line to VDD
 
 * ----------------------------------------------------------------------
 * Wake-up: outputs held at VCM until hold falls
 * ----------------------------------------------------------------------
 
-* Each hold carries the cancellation currents and, after rel1, the mirror
-* currents, and the 10 kohm loads stay in parallel, so short transmission gates
-* suffice.
+* Each hold carries the cancellation and mirror currents while the bank wakes, and
+* the 10 kohm loads stay in parallel, so short transmission gates suffice.
 xholdhpn     HP       hold     VCM      VSS  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; short for little channel charge on release
 xholdhpp     HP       holdn    VCM      VDD  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xholdhnn     HN       hold     VCM      VSS  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; short for little channel charge on release
@@ -265,7 +257,7 @@ xtmcap       VSS      tm       VSS      VSS  sg13_hv_nmos w=10u l=10u as=3.4p ad
 xtmp         tmb      tm       VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtmn         tmb      tm       VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* rel1 = lines_ok and the delay done
+* rel1 = lines_ok and the delay done, which arms step 2
 xrelp1       rel1_p   linesb   VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrelp2       rel1     tmb      rel1_p   VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreln1       rel1     linesb   VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
