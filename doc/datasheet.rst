@@ -74,7 +74,8 @@ against its ideal value (2/pi of the peak for FW, 1/pi for HP and HN).
 
 The table holds every row of the specification and the project's own rows
 (marked P), with the worst value over the corners at which the row is
-judged. Every figure comes from the sign-off run ``make signoff`` with
+judged. Every figure comes from one sign-off run (``signoff run`` on both
+configurations, as ``.ci/run`` makes it on a clean clone) with
 the mirror bank simulated from the extraction of its drawn layout and the
 bias cell, conveyor and resistor bank from their schematics with estimated
 wire loads. The model rows compare the model with those transistors.
@@ -97,12 +98,12 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - function, FW mean error
      - 100 mV peak
      - all
-     - -0.19% (fast)
+     - -0.20% (fast)
      - within 3%
    * - fw_mean, FW mean error
      - 20 and 150 mV peak
      - all
-     - -0.23% (slow, 20 mV)
+     - -0.25% (slow, 20 mV)
      - within 3%
    * - deadzone, input span with FW below half its ideal value
      - DC sweep about VCM
@@ -112,72 +113,72 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - offset, FW at zero input referred to the input
      - IN at VCM, 30 samples
      - tt
-     - -0.88 to 2.44 mV
+     - -0.70 to 1.98 mV
      - within 5 mV
    * - lobe_match, positive against negative lobe (stretch)
      - 150 mV peak
      - all
-     - -0.34% (slow, fast)
+     - -0.36% (slow)
      - within 0.5%
    * - ccii_pm, conveyor loop phase margin
      - IN at VCM and VCM +- 150 mV
      - all
-     - 71.6 deg (fast)
+     - 71.3 deg (fast)
      - 55 deg or more
    * - startup, FW mean error after a supply ramp
      - 1 us and 1 ms ramps, 100 mV
      - all
-     - -0.19% (fast)
+     - -0.20% (fast)
      - within 3%
    * - wakeup, FW against its settled waveform from 10 us after release
      - 20 and 150 mV peak
      - all
-     - 2.5e-5% (slow, 20 mV)
+     - 3.1e-7% (tt, 20 mV)
      - 2% of the peak or less
    * - pd_current, supply current in power-down
      - PD high, carrier running
      - fast
-     - 4.8 nA
+     - 5.6 nA
      - 200 nA or less
    * - idd_active, supply current
      - 150 mV peak
      - tt
-     - 81.4 uA
+     - 84.2 uA
      - 120 uA or less
    * - model_agreement, model's mean FW against the transistors'
      - 20 and 150 mV peak
      - tt
-     - 0.21% (20 mV)
+     - -0.07% (20 mV)
      - within 2%
    * - hp_mean, HP mean error (P)
      - 100 mV peak
      - all
-     - -0.30% (fast)
+     - -0.31% (fast)
      - within 3%
    * - hn_mean, HN mean error (P)
      - 100 mV peak
      - all
-     - -0.08% (fast)
+     - -0.09% (fast)
      - within 3%
    * - hp_wrong, HP's share of area in the negative half-periods (P)
      - 100 mV peak
      - all
-     - 0.13% (slow)
+     - 0.14% (slow)
      - 5% or less
    * - hn_wrong, HN's share of area in the positive half-periods (P)
      - 100 mV peak
      - all
-     - 0.12% (slow)
+     - 0.18% (slow)
      - 5% or less
    * - offset_extremes, as offset (P)
      - IN at VCM, 30 samples
      - slow, fast
-     - -0.92 to 2.46 mV (slow)
+     - -0.71 to 2.00 mV (fast)
      - within 5 mV
    * - fw_mean_mismatch, FW mean error under mismatch (P, stretch)
      - 20 mV peak, 30 samples
      - tt
-     - -5.01% to 5.81%, missed
+     - -6.02% to 6.12%, missed
      - within 3%
    * - steer_leak, current through both steering devices (P)
      - IN at VCM
@@ -187,18 +188,78 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - ccii_pm_peak, as ccii_pm at VCM +- 150 mV (P)
      - IN at VCM +- 150 mV
      - all
-     - 71.6 deg (fast)
+     - 71.3 deg (fast)
      - 55 deg or more
    * - wake_time, time from release to FW within 2% of the peak (P)
      - 20 and 150 mV peak
      - all
-     - 5.02 us (slow, 20 mV)
+     - 4.28 us (slow, 150 mV)
      - 10 us or less
+   * - wake_over, FW above its settled waveform in the 10 us after release (P)
+     - 20 and 150 mV peak
+     - all
+     - 0.36 mV (fast, 20 mV)
+     - 10 mV or less
+   * - wake_under, lowest FW - VCM in the 10 us after release (P)
+     - 20 and 150 mV peak
+     - all
+     - -1.32 mV (fast, 20 mV)
+     - -10 mV or more
+   * - wake_margin, conveyor settled to first release step (P)
+     - 20 and 150 mV peak
+     - all
+     - 0.68 us (slow, 150 mV)
+     - 0.5 us or more
+   * - restart_over, as wake_over after a second release (P)
+     - 20 and 150 mV peak
+     - tt
+     - 0.35 mV (20 mV)
+     - 10 mV or less
+   * - restart_under, as wake_under after a second release (P)
+     - 20 and 150 mV peak
+     - tt
+     - -0.07 mV (20 mV)
+     - -10 mV or more
+   * - restart_time, as wake_time after a second release (P)
+     - 20 and 150 mV peak
+     - tt
+     - 3.60 us (150 mV)
+     - 10 us or less
+   * - pd_current_weak, supply current in power-down, PD at 0.8 VDD (P)
+     - carrier running
+     - fast
+     - 71.0 nA
+     - 200 nA or less
    * - model_e_fw, model's standing-current error at FW (P)
      - DC sweep, 3 to 10 mV each side
      - tt
-     - 0.0015 mV
+     - 0.00005 mV
      - within 0.05 mV
+   * - model_hp_mean, model's HP mean less the transistors' (P)
+     - 20 and 150 mV peak
+     - tt
+     - -0.07 points (20 mV)
+     - within 0.5 points
+   * - model_hn_mean, model's HN mean less the transistors' (P)
+     - 20 and 150 mV peak
+     - tt
+     - 0.08 points (20 mV)
+     - within 0.5 points
+   * - model_wake, model's wake-up time less the transistors' (P)
+     - 20 and 150 mV peak
+     - tt
+     - 0.19 us
+     - 0 to 0.5 us
+   * - model_fw_fast, model's FW mean error less the transistors' (P)
+     - 100 mV peak, 500 kHz
+     - tt
+     - -0.00004 points (fitted)
+     - within 0.5 points
+   * - model_fw_low, model's FW mean error less the transistors' (P)
+     - 1 mV peak, 50 kHz
+     - tt
+     - -0.21 points
+     - within 0.5 points
    * - fw_gain, the mirror bank's FW current gain error (mirror bank)
      - -17 to 17 uA into Z
      - all
@@ -217,7 +278,10 @@ mismatch moves the small-signal figures by far more than the corners do.
 The table gives the spread over 30 samples at tt, from ``signoff sim
 bench/datasheet.toml rectify --corner tt --samples 30 --at amp=0.02,0.15``
 and ``signoff sim bench/datasheet.toml deadzone --corner tt --samples 30``
-(extracted mirror bank), tabulated by ``scripts/spread_table.py``.
+(extracted mirror bank), tabulated by ``scripts/spread_table.py``. These
+runs were made before the wake-up sequence was added to the mirror bank and
+were not repeated. The sign-off run now reads the FW mean error at 20 mV as
+-6.02% to 6.12% (mean -+ 3 sigma), against -5.01% to 5.81% in the table.
 
 ======================  =======  ========  =======  ==================  ==================
 Figure                  Peak     Mean      Sigma    Mean -+ 3 sigma     Samples, range
@@ -325,88 +389,86 @@ at tt (3.3 V, 27 C) with the mirror bank extracted, and is plotted by
 
    FW about VCM as PD falls at 20 us, at 150 and 20 mV peak, abs(IN - VCM)
    dashed (``bench/curves/release.sp``). FW is held near VCM until the
-   holds open 5.3 to 5.4 us after the edge (section 5).
+   holds open about 3.5 us after the edge (section 5).
 
 .. figure:: plots/mirror_bank.png
 
-   The drawn mirror bank, 143 um by 368 um (``make
+   The drawn mirror bank, 143 um by 367 um (``make
    doc/plots/mirror_bank.png`` from ``make layout``).
 
 5. Power-down and wake-up
 =========================
 
-PD high cuts the reference, every bias line and every mirror gate, and
-clamps the steering nodes, so all three outputs sit at VCM through their
-loads. PD enters through a stage with hysteresis whose input PMOS has a
-diode in series, so a weak high level leaves it off. PD should be driven by
-CMOS logic on the macro's supply. With the carrier running, the supply
-current in power-down at the fast corner is 4.9 nA with PD at VDD
-(pd_current row) and 7.5 nA with PD at 0.8 VDD (pd_current_weak row). With
-PD at 0.8 VDD it is 4.2 nA at tt and below 0.01 nA at slow. These figures
-come from ``signoff sim signoff/rectifier.toml powerdown --corner fast``
-and ``powerdown_weak --corner C``, with the bias cell from its schematic and
-the mirror bank extracted.
+PD high cuts the reference, every bias line and every mirror gate, clamps
+the steering nodes and holds the three outputs at VCM. PD enters through a
+current-starved inverter, so a weak high level draws little across the
+supply, and it should be driven by CMOS logic on the macro's supply. With
+the carrier running, the supply current in power-down at the fast corner is
+5.6 nA with PD at VDD (pd_current row) and 71.0 nA with PD at 0.8 VDD
+(pd_current_weak row), from the sign-off run with the bias cell from its
+schematic and the mirror bank extracted. With PD at 0.8 VDD it is 13.9 nA at
+tt and 0.31 nA at slow (``signoff sim signoff/rectifier.toml
+powerdown_weak --corner tt,slow``).
 
 The switching levels below come from DC sweeps of PD up from 0 V and down
 from VDD with IN at VCM (``signoff sim bench/datasheet.toml pd_levels
---corner C`` at slow, tt and fast, bias cell from its schematic, extracted
-mirror bank). The macro's state is read from en, enb and the current of
-the reference. On every sweep each of the three crossed exactly once, and
-all three switched within the same 5 mV step of PD.
+--corner slow,tt,fast``, bias cell from its schematic, extracted mirror
+bank). The macro's state is read from en, enb and the current of the
+reference.
 
-==================================  ======  ======  ======
-Figure                              slow    tt      fast
-==================================  ======  ======  ======
-Reference current, awake (uA)       2.05    2.49    3.19
-PD level that powers down (V)       1.76    1.83    2.03
-PD level that powers down (VDD)     0.59    0.55    0.56
-PD level that wakes (V)             1.13    1.42    1.75
-PD level that wakes (VDD)           0.38    0.43    0.49
-Hysteresis (V)                      0.63    0.41    0.28
-==================================  ======  ======  ======
+==================================  ======  ======
+Figure                              slow    tt
+==================================  ======  ======
+Reference current, awake (uA)       2.05    2.49
+PD switching level (V)              1.00    1.03
+PD switching level (VDD)            0.33    0.31
+==================================  ======  ======
 
-Between the two levels the macro keeps the state it is in. At these three
-corners a PD level of 0.7 VDD or more powers the macro down with at least
-0.34 V to spare, and a level of 0.3 VDD or less wakes it with at least
-0.23 V to spare. Both margins are smallest at slow. The corner crossings and
-mismatch were not run for these levels.
+The input stage has no hysteresis. On both sweeps en, enb and the reference
+current each switched once, all in the same 5 mV step of PD, at the same
+level up and down. A PD level of 0.2 VDD or less therefore wakes the macro
+with at least 0.37 V to spare at these two corners, and 0.5 VDD or more
+powers it down with at least 0.50 V to spare. The sweep at fast did not
+finish within 40 minutes, because most of its points reached their
+operating point only through ngspice's transient fallback, so no level is
+given there. The corner crossings and mismatch were not run for these
+levels.
 
 The outputs are held at VCM while the macro wakes and are released in two
 steps made from the circuit's state. Once the mirror bank's gate and cascode
 lines are sensed at their levels and a delay made from the reference current
-has run, the steering nodes A and B are released, and the standing currents
-bring the mirrors to their levels while the outputs are still held. Once B,
-cm3in and cm4in each carry at least half their standing current, the holds
-open and the outputs join their settled waveform. The table gives the times
-from PD falling, read by the wakeup bench against a second macro that never
-powers down (``signoff sim signoff/rectifier.toml wakeup --corner
-tt,slow,fast --at amp=0.02,0.15``, extracted mirror bank, the other cells
-from their schematics). The wake-up time is the time from which FW stays
-within 2% of the input peak of its settled waveform, and the margin is the
-time from the conveyor's settling to the first step.
+has run, the first step arms the second. Once B, cm3in and cm4in each carry
+at least half their standing current, the holds open and the outputs join
+their settled waveform. The table gives the times from PD falling, read by
+the wakeup bench against a second macro that never powers down, from the
+sign-off run (extracted mirror bank, the other cells from their
+schematics). The wake-up time is the time from which FW stays within 2% of
+the input peak of its settled waveform, and the margin is the time from the
+conveyor's settling to the first step.
 
 ==========================  =============  =============  =============
 Figure, 20 / 150 mV peak    slow           tt             fast
 ==========================  =============  =============  =============
-Conveyor settled (us)       1.06 / 1.08    0.93 / 0.84    0.66 / 0.62
-A and B released (us)       3.18 / 3.14    2.75 / 2.71    2.33 / 2.30
-Margin (us)                 2.12 / 2.06    1.82 / 1.88    1.67 / 1.68
-Outputs released (us)       6.22 / 6.26    5.34 / 5.39    4.45 / 4.50
-Wake-up time (us)           6.30 / 6.32    5.41 / 5.44    4.52 / 4.55
-FW above settled (mV)       0.34 / 0.24    0.36 / 0.28    0.37 / 0.33
-Lowest FW - VCM (mV)        -1.57 / -1.73  -1.47 / -1.46  -1.67 / -1.65
+Conveyor settled (us)       1.12 / 2.08    1.01 / 0.92    0.83 / 0.76
+First step (us)             2.77 / 2.76    2.34 / 2.33    2.23 / 2.22
+Margin (us)                 1.65 / 0.68    1.34 / 1.41    1.40 / 1.46
+Outputs released (us)       4.02 / 4.23    3.50 / 3.52    3.22 / 3.08
+Wake-up time (us)           4.10 / 4.28    3.58 / 3.57    3.29 / 3.12
+FW above settled (mV)       0.34 / 0.30    0.35 / 0.27    0.36 / 0.24
+Lowest FW - VCM (mV)        -0.32 / -0.09  -1.09 / -0.04  -1.32 / -0.06
 ==========================  =============  =============  =============
 
 FW never exceeds its settled waveform by more than 0.4 mV. Before the holds
-open it stays within a few mV of VCM: at most 1.8 mV below while the FW
-cancellation sinks run ahead of the mirrors, and up to 11 mV above at a
-150 mV peak while the mirror currents flow through the holds (release
+open it stays within a few mV of VCM: at most 1.4 mV below while the FW
+cancellation sinks run ahead of the mirrors, and up to about 10 mV above at
+a 150 mV peak while the mirror currents flow through the holds (release
 curve, section 4). A continuous-time envelope filter after the macro
 therefore sees no pulse, and a sampling converter can use the outputs from
 the wake-up time on. A PD pulse during a wake starts the sequence again.
 With PD raised 1 us after a release and released again 2 us later, the
-figures after the second release match those of a single release (restart
-rows at tt, and the design notes, section 3.10, for slow and fast).
+outputs after the second release meet the same limits as after a single
+release (restart rows at tt, and the design notes, section 3.10, for slow
+and fast).
 
 6. Integration
 ==============
@@ -425,8 +487,8 @@ The macro expects the following around it.
   1 pF were tested. A capacitive load C adds a pole at 1/(2 pi 10 kohm C),
   which does not move the mean of a settled output.
 - PD is driven by CMOS logic on VDD (section 5).
-- The drawn part is the mirror bank, 52,445 um2 (143 um by 368 um), with
-  4,201 fF of extracted wiring capacitance. It passes the kit's DRC and LVS
+- The drawn part is the mirror bank, 52,286 um2 (143 um by 367 um), with
+  4,178 fF of extracted wiring capacitance. It passes the kit's DRC and LVS
   (``signoff run signoff/mirror_bank.toml``).
 - The bias cell, the conveyor and the resistor bank are not drawn yet. They
   are simulated from their schematics with estimated wire loads of 15 to
@@ -592,7 +654,8 @@ agreement at the ends.
 
 ``.ci/run`` builds the layout from source and runs ``make check`` (the
 known-answer cases of every measurement, the layout rule cases, the model's
-fit, stimulus and record tests) and then ``signoff run`` on both
+known-answer test of its parameter mapping, its fit and record tests and its
+self-checking bench, ``model/rectifier_check.sv``) and then ``signoff run`` on both
 configurations. ``signoff run signoff/mirror_bank.toml`` checks the drawn
 mirror bank's DRC and LVS and its own row, and ``signoff run
 signoff/rectifier.toml`` runs every row of section 3.1 at its corners on
@@ -603,7 +666,8 @@ rows and fw_mean_mismatch run 30 mismatch samples with fixed seeds. The eight co
 that the specification's ranges allow (slow process at high supply, fast
 process at low supply, the skewed processes at both temperatures, and
 passives against transistors) were run once with ``make crossings``, before
-the model and wake_time rows existed. Every row was met at every crossing
+the model, wake_time and wake-up sequence rows existed, and were not run
+again for the wake-up sequence or the PD input. Every row was met at every crossing
 except the stretch lobe_match at ff_res_high with a 20 mV input, -0.58%
 (design notes, section 6).
 
@@ -615,10 +679,16 @@ Fault                             Slip                                          
 ================================  ==============================================  ==========================
 cancel_sink                       FW's 2Io cancellation sink drawn as Io          function_typical
 cancel_sink_model                 the same slip                                   model_e_fw (model)
+early_release                     first release step made from PD alone           wake_margin
 startup_gate                      start-up device gated from its off rail         startup
 layout_fingers                    a cancellation source drawn with half fingers   LVS of the mirror bank
 ================================  ==============================================  ==========================
 
+Five deliberate breaks of the model's characterisation (offset sign, TAU,
+T_WAKE, HP and HN swapped, no PD hold) are applied to copies by
+``tests/run_model_breaks.sh``, outside CI, and each is caught by the
+model's tests.
+
 ``signoff/pending`` lists what is still open, and CI prints it. It holds
-one row, the stretch row fw_mean_mismatch, missed at -5.01% to 5.81%
-against 3% (section 3.2).
+the stretch row fw_mean_mismatch, missed at -6.02% to 6.12% against 3% (section 3.2),
+and the cells that are not drawn yet.

@@ -100,15 +100,15 @@ current.
 The first PD inverter was sized as plain logic (4 um and 2 um wide at L of
 1 um). At the fast corner with PD at 0.8 VDD its PMOS still had 0.72 V of
 gate drive and the sleeping macro drew 2.29 uA, eleven times the power-down
-limit. The input PMOS now has a diode in series from VDD, so a high level
-must hold off two thresholds, the input NMOS is weak (0.5/10) with a keeper
-that gives the stage its hysteresis, and a buffer drives the two enable
-inverters from full-swing levels. The power-down current with PD at 0.8 VDD
-reads 7.45 nA at fast (``signoff sim signoff/rectifier.toml powerdown_weak
---corner fast``, bias cell from its schematic). en now comes from the
-macro's own buffer rather than from the bench's 10 ns PD edge, and the
-wake-up time at 20 mV and tt moved from 3.61 to 3.76 us before the wake-up
-mend of section 3.10.
+limit. A stage with a series diode on its input PMOS and a keeper for
+hysteresis drew 7.45 nA there, but with it the DC, AC and offset benches
+found their operating point only through ngspice's transient fallback, and
+so did a stage with a 0.5/20 input PMOS (deadzone, loop and offset decks at
+tt, bias cell from its schematic). The input stage is now current-starved,
+a 0.5/4 PMOS against a 1/2 NMOS, followed by a buffer, and every one of
+those benches converges directly. The power-down current with PD at
+0.8 VDD reads 71 nA at fast (pd_current_weak row of the sign-off run,
+bias cell from its schematic).
 
 2. Current conveyor
 ===================
@@ -333,19 +333,21 @@ which kicked pc to 3.53 V at tt and 3.84 V at fast.
 The mend holds the outputs while the macro wakes and releases them in two
 steps made from the circuit's state:
 
-- A, B, cm3in and cm4in stay at their off rails until rel1, and HP, HN and
-  FW are held at VCM through transmission gates until hold falls. While A
-  and B are held, the Z current of the settling conveyor flows into xoffa
-  or xoffb, and after rel1 the mirror currents flow into the holds.
+- HP, HN and FW are held at VCM through transmission gates until hold
+  falls, so every current that the waking bank puts out lands in the holds.
 - rel1 rises once nio, pio, ncas and pcas are each sensed at half their
-  current or more and a delay made from the reference current has run. X is
-  not compared with IN, because a settled X trails a 150 mV input by up to
-  9 mV and a few-mV window closes whenever a 20 mV input crosses VCM before
-  the conveyor has started. ncas and pcas now take their current from pb and
-  nb directly.
+  current or more and a delay made from the reference current has run. It
+  arms the second step. X is not compared with IN, because a settled X
+  trails a 150 mV input by up to 9 mV and a few-mV window closes whenever a
+  20 mV input crosses VCM before the conveyor has started. ncas and pcas now
+  take their current from pb and nb directly.
 - hold falls once B, cm3in and cm4in each carry at least half their
   standing current, sensed by two mirror units on each gate against a
-  quarter of an Io unit.
+  quarter of an Io unit. The sense nodes are held at not-settled until rel1,
+  so a mirror gate pulled by the settling conveyor before the lines are up
+  cannot open the holds.
+- A, B, cm3in and cm4in are clamped to their off rails in power-down only,
+  as before (section 3.13 gives why they are not held until rel1).
 - The spine of the drawn bank is ordered by function: the logic nets at its
   outer edge, VSS between them and every line. Every enable runs only as a
   gate track of a switch or logic band. The extracted bank now couples
@@ -355,33 +357,37 @@ steps made from the circuit's state:
 
 The wakeup bench prints the two steps' times and the conveyor's settling
 time, read as the last time that X is more than 2 mV from the X of the
-macro that never powers down. The table gives them from
-``signoff sim signoff/rectifier.toml wakeup --corner tt,slow,fast --at
-amp=0.02,0.15`` (extracted mirror bank, the other cells from their
-schematics).
+macro that never powers down. The table gives them from the sign-off run
+(``signoff run signoff/rectifier.toml`` in ``.ci/run`` on a clean clone,
+extracted mirror bank, the other cells from their schematics).
 
 ==========================  =============  =============  =============
 Figure, 20 / 150 mV peak    slow           tt             fast
 ==========================  =============  =============  =============
-Conveyor settled (us)       1.06 / 1.08    0.93 / 0.84    0.66 / 0.62
-Step 1, A and B (us)        3.18 / 3.14    2.75 / 2.71    2.33 / 2.30
-Margin (us)                 2.12 / 2.06    1.82 / 1.88    1.67 / 1.68
-Step 2, outputs (us)        6.22 / 6.26    5.34 / 5.39    4.45 / 4.50
-Wake-up time (us)           6.30 / 6.32    5.41 / 5.44    4.52 / 4.55
-wake_over (mV)              0.34 / 0.24    0.36 / 0.28    0.37 / 0.33
-wake_under (mV)             -1.57 / -1.73  -1.47 / -1.46  -1.67 / -1.65
+Conveyor settled (us)       1.12 / 2.08    1.01 / 0.92    0.83 / 0.76
+Step 1, rel1 (us)           2.77 / 2.76    2.34 / 2.33    2.23 / 2.22
+Margin (us)                 1.65 / 0.68    1.34 / 1.41    1.40 / 1.46
+Step 2, outputs (us)        4.02 / 4.23    3.50 / 3.52    3.22 / 3.08
+Wake-up time (us)           4.10 / 4.28    3.58 / 3.57    3.29 / 3.12
+wake_over (mV)              0.34 / 0.30    0.35 / 0.27    0.36 / 0.24
+wake_under (mV)             -0.32 / -0.09  -1.09 / -0.04  -1.32 / -0.06
 ==========================  =============  =============  =============
 
 FW now stays below its settled waveform until the holds open and never
-falls more than 1.8 mV below VCM. The price is a longer wake-up, 4.5 to
-6.3 us against 2.3 to 5.0 us before, still inside 10 us at every corner.
+falls more than 1.4 mV below VCM. The wake-up takes 3.1 to 4.3 us, against
+2.3 to 5.0 us before.
 
 The restart case (PD raised again 1 us after a release and released again
-2 us later) reads at slow and fast as a single release does: wake_over 0.28
-to 0.36 mV, wake_under -1.66 to -1.77 mV, a wake-up time of 4.53 to 6.31 us
-and a margin of 1.56 to 2.18 us (``signoff sim signoff/rectifier.toml
-restart --corner slow,fast --at amp=0.02,0.15``, extracted mirror bank).
-The tt restart rows are judged in the sign-off run.
+2 us later) meets the single-release limits at slow and fast: wake_over
+0.15 to 0.36 mV, wake_under -0.06 to -0.20 mV and a wake-up time of 3.04 to
+4.30 us (``signoff sim signoff/rectifier.toml restart --corner slow,fast
+--at amp=0.02,0.15``, extracted mirror bank). Its margin, which no row
+holds, is 1.24 to 1.53 us except at slow and 150 mV, where X returns within
+2 mV of the reference macro's X only 3.14 us after the second release,
+0.36 us after the first step. FW is not disturbed there, because the
+outputs stay held until B, cm3in and cm4in are sensed at their levels, but
+the delay of the first step does not cover the conveyor after a wake cut
+short at that corner. The tt restart rows are judged in the sign-off run.
 
 3.11 Step-2 sense nodes slowed by their own inverse
 ---------------------------------------------------
@@ -396,23 +402,46 @@ only Io/8 to swing with. The logic nets are now ordered so that no sense
 node has its inverse beside it, the sense and logic bands sit at the
 boundary of the NMOS and PMOS regions, the step-2 devices are placed first
 in their bands, and each sense copy is two mirror units against a quarter
-of Io. The holds now open 4.4 to 6.3 us after the release (table of
-section 3.10).
+of Io. With the other changes of sections 3.10 and 3.13 the holds now open
+3.1 to 4.2 us after the release (table of section 3.10).
 
-3.12 An early release of A and B that FW does not show
-------------------------------------------------------
+3.12 An early first step that FW does not show
+----------------------------------------------
 
 The planted fault early_release makes rel1 from the power-down enable alone,
-so A and B are released and step 2 is armed as PD falls. It was meant to be
-caught by wake_over, but FW does not move: wake_over reads 0.24 mV and
-wake_under -0.07 mV at fast and 150 mV (``signoff sim
-signoff/rectifier.toml wakeup --corner fast --at amp=0.15`` on a copy with
-``tests/faults/early_release.patch`` applied). While the bank's lines are
-down, the mirrors pass no current and step 2's references are off, so the
-holds stay closed until the mirrors have reached their standing levels.
-The same copy reads a first step 0.74 us before the conveyor has settled,
-so the fault is caught by the wake_margin row, which holds that margin to
-0.5 us or more.
+so the second step is armed as PD falls, before the bank's lines are up and
+before the conveyor has settled. It was meant to be caught by wake_over,
+but FW does not move: wake_over reads 0.24 to 0.41 mV at tt and fast, 20 and
+150 mV (``signoff sim signoff/rectifier.toml wakeup --corner tt,fast --at
+amp=0.02,0.15`` on a copy with every rel1 input of the bank driven by the
+power-down enables, with the bias cell's earlier PD input). While the lines
+are down the mirrors pass no current and the second step's references are
+off, so the holds stay closed until the mirrors have reached their standing
+levels. The same fault read a first step 0.74 us before the conveyor had
+settled (fast, 150 mV, on a copy of the first mend of section 3.13 with the
+patch applied), and it is caught by the wake_margin row, which holds that
+margin to 0.5 us or more (faults check of the sign-off run).
+
+3.13 Clamps released by the first step left the operating point unsolved
+------------------------------------------------------------------------
+
+The first mend kept A, B, cm3in and cm4in clamped until rel1, as the plan
+has it. Every bench that starts from a DC supply then lost its operating
+point: gmin and source stepping failed, ngspice fell back to a transient
+operating point, and in one of the 30 offset samples at tt that failed too
+(``.ci/run`` on a clean clone). The same held with each part of the
+sequence alone driving the clamps (the line sensing, the delay, or the
+steering gates held at VCM in their place), and disappeared from the
+deadzone deck only when the clamps followed the power-down enables
+(deadzone deck of that run at tt, with the bank's schematic, one variant at
+a time). The failures left in the loop and offset decks came from the PD
+input stage (section 1.6). The clamps now follow
+the power-down enables as before the mend, and rel1 arms the second step
+instead. The conveyor's Z current then reaches A and B while the lines come
+up, which disturbs X a little longer (conveyor settled at up to 2.1 us at
+slow and 150 mV, against 1.1 us with the clamps), but the outputs stay held
+until B, cm3in and cm4in are sensed at their levels, and every wake-up row
+is met with a shorter wake-up (table of section 3.10).
 
 4. Testbenches
 ==============
@@ -555,6 +584,18 @@ architecture and budgets) in the ways below. None eases a limit.
   from 10 us after PD falls at tt (wakeup bench, schematic).
 - The steering and replica devices are 0.45 um long. Every VDD-to-VSS path
   through them also passes a device of 2 um or longer.
+- The wake-up departs from the plan's section 7 in four ways. A and B keep
+  only their power-down clamps, and the first step arms the second instead
+  of releasing them (section 3.13). The conveyor's settling is covered by
+  the line sensing and a delay made from the reference current, whose
+  margin the wake_margin row holds, not by a comparison of X with IN
+  (section 3.10). The second step senses cm4in beside B and cm3in, so that
+  HN is released with its own mirror up. The planted early-release fault is
+  caught by wake_margin, because FW does not show it (section 3.12).
+- The wake-up devices grew the drawn bank from 33,969 to 52,286 um2 and its
+  wiring from 2,694 to 4,178 fF (sign-off run), and the sense references and
+  the cascode lines fed from pb and nb raise the active current from 81.4
+  to 84.2 uA at tt and 150 mV.
 
 6. Corner crossings
 ===================

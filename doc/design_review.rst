@@ -158,10 +158,14 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        conveyor settles (it overshoots X by 210 mV at 0.59 us) pass the
        21 uA overshoot through CM1 and CM3 into FW: wake_over near 200 mV.
      - high
-     - A and B are released only once nio, pio, ncas and pcas are sensed at
-       their levels and a delay made from the reference current has run,
-       and the outputs stay held until step 2. The margin from the
-       conveyor's settling to the release is printed at every corner.
+     - The outputs stay held until B, cm3in and cm4in are sensed at their
+       standing levels, and that sensing is armed only once nio, pio, ncas
+       and pcas are sensed at their levels and a delay made from the
+       reference current has run. The margin from the conveyor's settling
+       to the first step is printed at every corner. A and B keep their
+       power-down clamps only, because clamps released by the first step
+       left every DC bench without an operating point (design notes,
+       section 3.13).
      - ``wake_over`` and ``wake_margin`` at every corner, ``restart_over``
        at tt, and the fault ``early_release``, caught by ``wake_margin``
        (design notes, section 3.12)
@@ -172,7 +176,7 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
      - high
      - HP, HN and FW are held at VCM through transmission gates until B,
        cm3in and cm4in are each sensed at half their standing current or
-       more, after A and B have been released.
+       more.
      - ``wake_under`` at every corner and ``restart_under`` at tt
    * - H1
      - The conveyor's and the bias cell's MIM capacitors lie between Metal5
@@ -274,7 +278,8 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
      - The first PD inverter drew 2.29 uA at the fast corner with PD at
        0.8 VDD, and the PD levels were timed from the supply current.
      - medium
-     - A PD stage with hysteresis and a diode in series with its input
-       PMOS. The pd_levels bench reads en, enb and the reference current.
-     - ``pd_current_weak`` at fast (7.45 nA), and the pd_levels bench of
+     - A current-starved PD input stage (a 0.5/4 PMOS against a 1/2 NMOS)
+       and a buffer. The pd_levels bench reads en, enb and the reference
+       current.
+     - ``pd_current_weak`` at fast, and the pd_levels bench of
        ``bench/datasheet.toml``

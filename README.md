@@ -15,9 +15,12 @@ current by sign and never turn off at the crossover. Matched cascoded sources
 cancel Io at the outputs, and 10 kohm rppd loads return the positive
 half-wave (HP), negative half-wave (HN) and full-wave (FW) outputs at unity
 gain about VCM. A beta-multiplier reference with its own start-up biases the
-macro, and PD cuts every bias. The mirror bank, with its steering pair,
-replicas, mirrors and cancellation sources, is drawn in common-centroid rows
-by a klayout.db script and simulated from its extraction.
+macro, and PD cuts every bias. As the macro wakes, its outputs are held at
+VCM and released in two steps sensed from the circuit's state, so they join
+their settled waveform without an excursion. The mirror bank, with its
+steering pair, replicas, mirrors, cancellation sources and wake-up sequence,
+is drawn in common-centroid rows by a klayout.db script and simulated from
+its extraction.
 
 ```
  IN --[Y  ccii  X]--+-- Rin 10k -- VCM
@@ -33,8 +36,9 @@ by a klayout.db script and simulated from its extraction.
 ## 1. Results
 
 The table gives every row of the specification and the project's own rows.
-Every figure comes from one run of `make signoff` (`signoff run` on
-signoff/rectifier.toml and signoff/mirror_bank.toml), with the mirror bank
+Every figure comes from one sign-off run (`signoff run` on
+signoff/rectifier.toml and signoff/mirror_bank.toml, as `.ci/run` makes it on
+a clean clone), with the mirror bank
 simulated from the extraction of its drawn layout and the bias cell,
 conveyor and resistor bank from their schematics with estimated wire loads
 (signoff's own table calls such rows "met on the schematic"). The corners
@@ -49,56 +53,71 @@ rejection, power-down levels, the model's parameters and the typical curves.
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | function_typical, FW mean error at 100 mV | rectify | within 3% | -0.18% | | |
-| function, FW mean error at 100 mV | rectify | within 3% | -0.18% | -0.16% | -0.19% |
-| fw_mean at 20 / 150 mV | rectify | within 3% | -0.22% / -0.17% | -0.23% / -0.17% | -0.18% / -0.19% |
+| function, FW mean error at 100 mV | rectify | within 3% | -0.18% | -0.17% | -0.20% |
+| fw_mean at 20 / 150 mV | rectify | within 3% | -0.24% / -0.18% | -0.25% / -0.17% | -0.20% / -0.19% |
 | deadzone | deadzone | 2 mV or less | 0 mV | 0 mV | 0 mV |
-| offset, 30 samples | offset | within 5 mV | -0.88 to 2.44 mV | | |
-| lobe_match at 150 mV (stretch) | rectify | within 0.5% | -0.32% | -0.34% | -0.34% |
-| ccii_pm, lowest of IN at VCM and VCM +- 150 mV | loop | 55 deg or more | 72.9 deg | 74.2 deg | 71.6 deg |
-| startup after a 1 us / 1 ms ramp | startup | within 3% | -0.18% / -0.18% | -0.16% / -0.16% | -0.19% / -0.19% |
-| wakeup at 20 / 150 mV | wakeup | 2% or less | 2.4e-7% / 4.1e-8% | 2.5e-5% / 7.9e-6% | 2.1e-7% / 4.8e-8% |
-| pd_current | powerdown | 200 nA or less | | | 4.8 nA |
-| idd_active at 150 mV | rectify | 120 uA or less | 81.4 uA | | |
-| model_agreement at 20 / 150 mV | model | within 2% | 0.21% / 0.15% | | |
-| hp_mean at 100 mV (project) | rectify | within 3% | -0.28% | -0.26% | -0.30% |
-| hn_mean at 100 mV (project) | rectify | within 3% | -0.06% | -0.06% | -0.08% |
-| hp_wrong, HP's share in the negative half-periods (project) | rectify | 5% or less | 0.12% | 0.13% | 0.12% |
-| hn_wrong, HN's share in the positive half-periods (project) | rectify | 5% or less | 0.11% | 0.12% | 0.11% |
-| offset_extremes, 30 samples (project) | offset | within 5 mV | | -0.92 to 2.46 mV | -0.83 to 2.43 mV |
-| fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -5.01% to 5.81%, missed | | |
+| offset, 30 samples | offset | within 5 mV | -0.70 to 1.98 mV | | |
+| lobe_match at 150 mV (stretch) | rectify | within 0.5% | -0.34% | -0.36% | -0.35% |
+| ccii_pm, lowest of IN at VCM and VCM +- 150 mV | loop | 55 deg or more | 72.6 deg | 73.9 deg | 71.3 deg |
+| startup after a 1 us / 1 ms ramp | startup | within 3% | -0.18% / -0.18% | -0.17% / -0.17% | -0.20% / -0.20% |
+| wakeup at 20 / 150 mV | wakeup | 2% or less | 3.1e-7% / 5.3e-8% | 2.5e-7% / 2.7e-8% | 2.0e-7% / 3.7e-8% |
+| pd_current | powerdown | 200 nA or less | | | 5.6 nA |
+| idd_active at 150 mV | rectify | 120 uA or less | 84.2 uA | | |
+| model_agreement at 20 / 150 mV | model | within 2% | -0.07% / -0.03% | | |
+| hp_mean at 100 mV (project) | rectify | within 3% | -0.29% | -0.27% | -0.31% |
+| hn_mean at 100 mV (project) | rectify | within 3% | -0.07% | -0.06% | -0.09% |
+| hp_wrong, HP's share in the negative half-periods (project) | rectify | 5% or less | 0.13% | 0.14% | 0.13% |
+| hn_wrong, HN's share in the positive half-periods (project) | rectify | 5% or less | 0.17% | 0.18% | 0.16% |
+| offset_extremes, 30 samples (project) | offset | within 5 mV | | -0.71 to 1.98 mV | -0.68 to 2.00 mV |
+| fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -6.02% to 6.12%, missed | | |
 | steer_leak at IN = VCM (project) | steer | 10 nA or less | 4.3 nA | 2.8 nA | 6.4 nA |
-| ccii_pm_peak, IN at VCM +- 150 mV (project) | loop | 55 deg or more | 72.9 deg | 74.2 deg | 71.6 deg |
-| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 3.61 / 3.02 us | 5.02 / 3.72 us | 2.25 / 2.37 us |
-| model_e_fw, the model's standing-current error at FW (project) | model | within 0.05 mV | 0.0015 mV | | |
+| ccii_pm_peak, IN at VCM +- 150 mV (project) | loop | 55 deg or more | 72.6 deg | 73.9 deg | 71.3 deg |
+| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 3.58 / 3.57 us | 4.10 / 4.28 us | 3.29 / 3.12 us |
+| wake_over, FW above its settled waveform, 20 / 150 mV (project) | wakeup | 10 mV or less | 0.35 / 0.27 mV | 0.34 / 0.30 mV | 0.36 / 0.24 mV |
+| wake_under, lowest FW - VCM, 20 / 150 mV (project) | wakeup | -10 mV or more | -1.09 / -0.04 mV | -0.32 / -0.09 mV | -1.32 / -0.06 mV |
+| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 1.34 / 1.41 us | 1.65 / 0.68 us | 1.40 / 1.46 us |
+| restart_over / under / time after a second release, 20 mV (project) | restart | as wake_over, wake_under, wake_time | 0.35 mV / -0.07 mV / 3.58 us | | |
+| restart_over / under / time after a second release, 150 mV (project) | restart | as wake_over, wake_under, wake_time | 0.22 mV / -0.06 mV / 3.60 us | | |
+| pd_current_weak, PD at 0.8 VDD (project) | powerdown_weak | 200 nA or less | | | 71.0 nA |
+| model_e_fw, the model's standing-current error at FW (project) | model | within 0.05 mV | 0.00005 mV | | |
+| model_hp_mean / model_hn_mean at 20 mV, model less transistors (project) | model | within 0.5 points | -0.07 / 0.08 | | |
+| model_hp_mean / model_hn_mean at 150 mV, model less transistors (project) | model | within 0.5 points | -0.03 / 0.07 | | |
+| model_wake, the model's wake-up less the transistors' (project) | model | 0 to 0.5 us | 0.19 us | | |
+| model_fw_fast at 500 kHz, fitted / model_fw_low at 1 mV (project) | model | within 0.5 points | -0.00004 / -0.21 | | |
 | fw_gain, the bank's FW current gain error (mirror bank) | bank | within 1% | 0.03% | -0.13% | 0.01% |
 
-The drawn mirror bank is 33,969 um2 (134 um by 254 um) and carries 2,694 fF
-of wiring capacitance, and it passes the kit's DRC and LVS (`signoff run
-signoff/mirror_bank.toml`, SIGNOFF PASS). Every binding row of the
-rectifier configuration is met, so it ends SIGNOFF PASS, with one stretch
-row missed. The four planted faults are caught: cancel_sink by
+The drawn mirror bank is 52,286 um2 (142.6 um by 366.7 um) and carries
+4,178 fF of wiring capacitance, and it passes the kit's DRC and LVS
+(`signoff run signoff/mirror_bank.toml`, SIGNOFF PASS). Every binding row of
+the rectifier configuration is met, so it ends SIGNOFF PASS, with one
+stretch row missed. The five planted faults are caught: cancel_sink by
 function_typical, the same slip (cancel_sink_model) by the model's
-standing-current error model_e_fw, which it moves to 9.98 mV, startup_gate
-by startup, and layout_fingers by LVS.
+standing-current error model_e_fw, early_release by wake_margin,
+startup_gate by startup, and layout_fingers by LVS. Five deliberate breaks
+of the model's characterisation are caught by the model's tests
+(`tests/run_model_breaks.sh`, outside CI).
 
 The stretch row fw_mean_mismatch is missed. At 20 mV the FW mean is
 12.7 mV, and the standing-current residue alone has a sigma of 17.5 nA at
 FW, or 0.175 mV and 1.4% of that mean (residue bench, 30 samples at tt,
-extracted bank). The design notes (section 3.5) give its contributors. The
+extracted bank, run before the wake-up sequence was added and not
+repeated). The design notes (section 3.5) give its contributors. The
 specification holds the FW mean on nominal devices, where every corner is
 met with margin.
 
 The dead zone reads 0 mV because FW stays above half its ideal value at every
 10 uV step of the sweep: the steering through-current and the residue hold FW
 slightly above VCM at zero input, more than the systematic offset takes
-away. The wake-up error is that small because the released macro has settled
-completely within a few microseconds of PD falling, and from then on both
-macros follow the same equations. Before that, FW makes an excursion of up
-to 138 mV (datasheet section 5, design notes section 3.10), so the outputs
-are valid only after the wake-up time. `signoff/pending` holds only the
-missed stretch row. The corner crossings were run once with `make
-crossings`, before the model and wake_time rows existed; design notes
-section 6 holds the table.
+away. After PD falls the outputs are held at VCM until the mirror bank's
+lines and mirrors are sensed at their levels, so FW joins its settled
+waveform 3.1 to 4.3 us after the release without an excursion (datasheet
+section 5, design notes section 3.10). Three benches (loop, offset and
+rectify) still reach some of their operating points only through ngspice's
+transient fallback, which signoff notes. `signoff/pending` holds the missed
+stretch row and the cells that are not drawn yet. The corner crossings were
+run once with `make crossings`, before the model, wake_time and wake-up
+sequence rows existed, and were not run again; design notes section 6
+holds the table.
 
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
@@ -131,19 +150,22 @@ also drawn, by a script that places the kit's PCells.
 
 | Path | Contents |
 |---|---|
-| netlist/bias.spice | beta-multiplier reference, start-up, PD inverters, bias lines |
+| netlist/bias.spice | beta-multiplier reference, start-up, PD input with hysteresis, bias lines |
 | netlist/ccii.spice | current conveyor: Miller op-amp with class-AB output and cascoded Z copies |
-| netlist/mirror_bank.spice | steering pair and replicas, CM1 to CM4, Io diodes, standing and cancellation sources |
+| netlist/mirror_bank.spice | steering pair and replicas, CM1 to CM4, Io diodes, standing and cancellation sources, the wake-up sequence and output holds |
 | netlist/resistor_bank.spice | Rin and the three loads, 10 kohm rppd from identical units |
 | netlist/rectifier.spice | the top, which only wires the four cells |
 | layout/mirror_bank.py | the mirror bank's layout, in common-centroid rows of unit devices |
-| layout/rules.py | the project's own measure of two kit rules (LU.b and wide-metal spacing) on a layout |
+| layout/rules.py | the latch-up reach (LU.b) of every part of N+ to a contacted substrate tie, measured on a layout. The wide-line spacing is judged by the kit's DRC deck, which signoff runs |
 | bench/ | ngspice testbenches, one for each group of rows, and the block benches; bench/measure holds their measurements |
 | bench/crossings.toml | the corner crossings and the block benches, outside CI |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | known-answer cases of the measurements, the rule-check cases, and the planted faults in tests/faults |
+| tests/ | known-answer cases of the measurements, the rule-check cases, the model's tests, and the planted faults in tests/faults; tests/run_model_breaks.sh tries the model's tests against five deliberate breaks of characterise(), outside CI (about 4 minutes) |
 | scripts/ | the crossings and curve runs, the plots, the residue split, the mismatch spread table and the results table |
-| model/rectifier.sv | timed real-number model of the macro, for chip-level simulation |
+| model/rectifier.sv | timed real-number model with the macro's pins, for chip-level simulation |
+| model/rectifier_tt.svh, rectifier_slow.svh, rectifier_fast.svh | the model's parameters at each corner, generated by `make model-params` |
+| model/params.py | writes the parameter files from the model bench's runs |
+| model/rectifier_check.sv | the model's self-checking bench |
 | model/rectifier_tb.sv | the model's sine stimulus and output record |
 | model/characterise.py | the model bench: block runs for the model's parameters, then the model against the transistors |
 | model/measure.py | the fit and waveform measurements that the model bench and sweeps share |
@@ -156,16 +178,19 @@ also drawn, by a script that places the kit's PCells.
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
 under `PDK_ROOT`, Python 3, Icarus Verilog (iverilog and vvp), a Python with
 KLayout's module (`PYTHON_EXE`, or PyPI's klayout) and `signoff`, the sign-off command installed on the design
-machines. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
+machines. The model compiles with its folder on the include path
+(`iverilog -g2012 -I model`). Only a last line of SIGNOFF PASS from
+`signoff run` is a sign-off.
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the model's tests, and a read of each configuration |
-| `make layout` | draws the mirror bank to build/gds/mirror_bank.gds, checking its own two rules as it draws |
+| `make layout` | draws the mirror bank to build/gds/mirror_bank.gds, checking the latch-up reach as it draws (the wide-line spacing is judged by the kit's DRC deck that signoff runs) |
 | `make signoff` | `signoff run` whole on each configuration in signoff/ |
 | `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 9 minutes) |
-| `make curves` | the datasheet's curves and model sweeps at tt, outside CI (about 6 minutes) |
+| `make curves` | the datasheet's curves and model sweeps at tt, outside CI (the model sweep alone took 9 minutes) |
+| `make model-params` | the model bench at tt, slow and fast at 20 and 150 mV, and the per-corner parameter files, outside CI (about 25 minutes) |
 | `make demo` | the rectify bench at tt and 100 mV peak, plotted to doc/plots/rectify_tt.png |
 | `make doc/plots/mirror_bank.png` | the layout plot |
 | `.ci/run` | what CI runs: `make check`, `make layout`, the pending list, then `signoff run` on every configuration |
