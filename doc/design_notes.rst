@@ -904,7 +904,7 @@ would fail the fit, so no wrong state passes silently.
 -------------------------------
 
 The first fit of the span of the Z node's crossing moved the wrong bound of
-its bisection and read 1000 mV, so the lead T_LEAD was fitted at 373 ns.
+its bisection and read 1000 mV, so T_LEAD was fitted at 373 ns.
 The bisection is mended, and the known-answer cases
 ``crossing_span_narrow`` and ``crossing_span_wide`` of
 ``tests/run_model.py`` catch it.

@@ -310,7 +310,7 @@ def characterise(folder, header, netlist, vdd, amp):
     times, record = transistor_run(folder, "tran_low", header, netlist, LOW_AMP)
     low_pct = fw_error_pct(means(times, record, FREQ)[0], LOW_AMP)
 
-    # the lead is the one parameter fitted to a transient
+    # T_LEAD is the one parameter fitted to a transient
     parameters["t_lead"] = fit_lead(folder, parameters, vdd, fast_pct)
 
     # model at the same stimuli
