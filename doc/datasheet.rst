@@ -15,7 +15,8 @@ bioimpedance channel of a wrist-worn monitor. It runs from one 3.0 to 3.6 V
 supply on sg13_hv devices, takes a 20 to 150 mV peak input about a common
 mode VCM, and returns the positive half-wave (HP), the negative half-wave
 (HN) and the full wave (FW) about the same VCM at unity gain. It draws
-81 uA at 150 mV and 5 nA in power-down.
+84 uA at 150 mV and 6 nA in power-down (tt and fast, sign-off run), and its outputs
+are held at VCM while it wakes.
 
 .. code-block:: text
 

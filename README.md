@@ -150,7 +150,7 @@ also drawn, by a script that places the kit's PCells.
 
 | Path | Contents |
 |---|---|
-| netlist/bias.spice | beta-multiplier reference, start-up, PD input with hysteresis, bias lines |
+| netlist/bias.spice | beta-multiplier reference, start-up, current-starved PD input, bias lines |
 | netlist/ccii.spice | current conveyor: Miller op-amp with class-AB output and cascoded Z copies |
 | netlist/mirror_bank.spice | steering pair and replicas, CM1 to CM4, Io diodes, standing and cancellation sources, the wake-up sequence and output holds |
 | netlist/resistor_bank.spice | Rin and the three loads, 10 kohm rppd from identical units |
