@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := bias ccii mirror_bank resistor_bank
 DEMO     := build/demo
 
-.PHONY: all check cases rules model model-params layout crossings demo curves signoff clean
+.PHONY: all check cases rules model trim model-params layout crossings demo curves signoff clean
 
 all: check
 
@@ -17,7 +17,7 @@ all: check
 # Tests
 # ----------------------------------------------------------------------
 
-check: cases rules model
+check: cases rules model trim
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 cases:
@@ -28,6 +28,9 @@ rules:
 
 model:
 	$(PYTHON) tests/run_model.py
+
+trim:
+	$(PYTHON) tests/run_trim.py
 
 # ----------------------------------------------------------------------
 # Layout of the mirror bank
@@ -48,9 +51,10 @@ doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 # ----------------------------------------------------------------------
 # Model parameters per corner, outside CI
 # ----------------------------------------------------------------------
-# The model bench runs at each corner and both levels, and model/params.py
-# writes model/rectifier_CORNER.svh from the runs' parameters. About 25
-# minutes.
+# The model bench runs at each corner and both levels, the trim bench at
+# each corner, and model/params.py writes model/rectifier_CORNER.svh from
+# the runs' parameters and trim steps. About 25 minutes for the model
+# bench and up to 4 for each trim run.
 
 MODEL_RUNS    := build/model-params
 MODEL_CORNERS := tt slow fast
@@ -61,6 +65,8 @@ model-params: layout
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/rectifier.toml model --corner $$corner --at amp=$(MODEL_LEVELS) -j 2 \
 	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS).$$corner.log 2>&1 || { tail -n 20 $(MODEL_RUNS).$$corner.log; exit 1; }; \
+	  signoff sim signoff/rectifier.toml trim --corner $$corner \
+	    --out $(MODEL_RUNS)/trim/$$corner > $(MODEL_RUNS).trim.$$corner.log 2>&1 || { tail -n 20 $(MODEL_RUNS).trim.$$corner.log; exit 1; }; \
 	done
 	$(PYTHON) model/params.py $(MODEL_RUNS) $(MODEL_CORNERS)
 

@@ -15,7 +15,7 @@ rsrc  mid   in    1k
 vpd   pd    0     pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0)
 
 * the whole macro, so every line carries the gates of its consumers
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p

@@ -18,7 +18,7 @@ rsrc   src   in    1k
 vpd    pd    0     dc 0 pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0)
 
 * loop closed through the injection source, the rest of the macro as load
-xdut   vdd 0 vcm in pd hp hn fw x fb rectifier_core
+xdut   vdd 0 vcm in pd 0 0 0 0 hp hn fw x fb rectifier_core
 vprobe fb    x     dc 0 ac 1
 chp    hp    0     1p
 chn    hn    0     1p

@@ -15,7 +15,7 @@ vsig  src   mid   dc 0
 rsrc  src   in    1k
 vpd   pd    0     0
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p

@@ -16,7 +16,7 @@ rsrc   src   in    1k
 vpd    pd    0     0
 
 * loop opened between X and FB, the rest of the macro as its load
-xdut   vdd 0 vcm in pd hp hn fw x fb rectifier_core
+xdut   vdd 0 vcm in pd 0 0 0 0 hp hn fw x fb rectifier_core
 vprobe fb    x     dc 0 ac 0
 iprobe 0     x     dc 0 ac 0
 chp    hp    0     1p

@@ -14,7 +14,7 @@ rvcm  mid   vcm   10
 rsrc  mid   in    1k
 vpd   pd    0     0
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
@@ -22,7 +22,7 @@ cfw   fw    0     1p
 .option method=gear reltol=1e-4
 .control
 save v(fw) v(vcm)
-tran 10n 21u 0 50n
+tran 10n 5u 0 50n
 .endc
 .include bench/measure/offset.inc
 .end

@@ -1,47 +1,56 @@
 * pd_levels bench
 * ----------------------------------------------------------------------
 * pd_levels.sp
-* PD input levels from DC sweeps both ways
+* PD input levels from slow ramps both ways
 * ----------------------------------------------------------------------
 .include netlist/rectifier.spice
-.csparam vmax = {vdd}
 
-* supply and common mode
-vdd   vdd   0     {vdd}
-vmid  mid   0     {vdd/2}
+* ----------------------------------------------------------------------
+* PD ramps
+* ----------------------------------------------------------------------
+* PD rises from 0 V to VDD at 1 mV/us, is held for 20 us and falls back at
+* the same rate, with steps of at most 1 us (1 mV of PD). After PD falls,
+* iref crosses half its awake value 14 to 22 ns after en (fast to slow),
+* and the whole macro has woken within 4.3 us, so the lag moves no level
+* by more than 5 mV.
+.param slope   = 1k
+.param t_up0   = 20u
+.param t_up1   = {t_up0 + vdd / slope}
+.param t_down0 = {t_up1 + 20u}
+.param t_down1 = {t_down0 + vdd / slope}
+.csparam vmax  = {vdd}
+.csparam up0   = {t_up0}
+.csparam up1   = {t_up1}
+.csparam down0 = {t_down0}
+.csparam down1 = {t_down1}
+.csparam tstop = {t_down1 + 5u}
+
+* supply ramped from 0 V in 1 us with PD low, mid follows the supply
+vdd   vdd   0     pwl(0 0 1u {vdd})
+emid  mid   0     vdd 0 0.5
 rvcm  mid   vcm   10
 
 * input held at the common mode
-vsig  src   mid   dc 0
-rsrc  src   in    1k
-vpd   pd    0     0
+rsrc  mid   in    1k
+vpd   pd    0     pwl(0 0 {t_up0} 0 {t_up1} {vdd} {t_down0} {vdd} {t_down1} 0)
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-* The sweep up starts awake and the sweep down starts asleep, so each
-* reads the PD level at which the macro leaves the state it is in. The
-* state is read from en, enb and the current of the reference's diode,
-* which is probed on the bias cell's schematic.
-.option reltol=1e-4
+* With the default trtol, ngspice met the edge of en (about 0.1 us) with
+* steps of 0.14 to 1 us and stopped there with a time step too small (tt).
+* trtol=1 shortens the steps as the edge starts.
+.option method=gear reltol=1e-4 trtol=1
 .control
-save v(pd) v(xdut.xcore.en) v(xdut.xcore.enb) @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
-
-dc vpd 0 $&vmax 5m
-set up_plot = $curplot
+save v(pd) v(xdut.xcore.en) v(xdut.xcore.enb) i(vdd) @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
+tran 100n $&tstop 0 1u
 let level = v(pd)
 let en    = v(xdut.xcore.en)
 let enb   = v(xdut.xcore.enb)
 let iref  = @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
-
-dc vpd $&vmax 0 -5m
-set down_plot = $curplot
-let level = v(pd)
-let en    = v(xdut.xcore.en)
-let enb   = v(xdut.xcore.enb)
-let iref  = @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
+let isup  = -i(vdd)
 .endc
 .include bench/measure/pd_levels.inc
 .end

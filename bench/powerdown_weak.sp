@@ -17,7 +17,7 @@ rsrc  src   in    1k
 * PD held at a weak high level
 vpd   pd    0     {0.8*vdd}
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p

@@ -16,7 +16,7 @@ vsig  src   mid   dc 0 sin(0 {amp} 50k)
 rsrc  src   in    1k
 vpd   pd    0     0
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
@@ -24,7 +24,7 @@ cfw   fw    0     1p
 .option method=gear reltol=1e-4
 .control
 save v(fw) v(hp) v(hn) v(vcm) i(vdd)
-tran 10n 101u 0 20n
+tran 10n 61u 0 20n
 .endc
 .include bench/measure/rectify.inc
 .end

@@ -20,7 +20,7 @@ vsig  src   mid   dc 0 sin(0 {peak_in} 50k)
 rsrc  src   in    1k
 vpd   pd    0     0
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
@@ -28,7 +28,7 @@ cfw   fw    0     1p
 .option method=gear reltol=1e-4
 .control
 save v(fw) v(vcm)
-tran 20n $&tstop 0 50n
+tran 20n $&tstop 0 100n
 .endc
 .include bench/measure/startup.inc
 .end

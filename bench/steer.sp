@@ -22,7 +22,7 @@ vpd   pd    0     0
 xbias vdd 0 vcm pd en enb nb pb nc pc                 bias
 xccii vdd 0 in x x z nb pb nc pc en enb               ccii
 xmb   vdd 0 vcm z hp hn fw nb pb nc pc en enb         mirror_bank
-xres  0 vcm x hpl hnl fw                              resistor_bank
+xres  vdd 0 vcm x hpl hnl fw fwpin 0 0 0 0              resistor_bank
 vihp  hp    hpl   0
 vihn  hn    hnl   0
 xcx   x     0     cparasitic c=20f
@@ -33,7 +33,7 @@ xcfw  fw    0     cparasitic c=30f
 xcvcm vcm   0     cparasitic c=40f
 chp   hp    0     1p
 chn   hn    0     1p
-cfw   fw    0     1p
+cfw   fwpin 0     1p
 
 .option method=gear reltol=1e-4
 .control

@@ -60,7 +60,7 @@ vsig  src   mid   {signal}
 rsrc  src   in    1k
 vpd   pd    0     {pd}
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
@@ -159,10 +159,12 @@ def ngspice(folder, name, deck, record):
     return path
 
 
-def model_run(folder, parameters, amp, vdd, freq=FREQ, release=RELEASE, stop=None, name="model", r_vcm=10.0):
-    """Run the model testbench in Icarus; return its (t, fw, hp, hn) rows."""
+def model_run(folder, parameters, amp, vdd, freq=FREQ, release=RELEASE, stop=None, name="model", r_vcm=10.0, trim=0):
+    """Run the model testbench in Icarus at the signed trim code; return its (t, fw, hp, hn) rows."""
     if stop is None:
         stop = window(freq)[2]
+    if trim not in range(-8, 8):
+        raise measure.MeasureError(f"trim code {trim} lies outside -8..7")
     work = os.path.join(folder, name)
     os.makedirs(work, exist_ok=True)
     settings = {
@@ -172,8 +174,10 @@ def model_run(folder, parameters, amp, vdd, freq=FREQ, release=RELEASE, stop=Non
         "E_FW": parameters["e_fw"], "E_HP": parameters["e_hp"], "E_HN": parameters["e_hn"],
         "V_ROUND": parameters["v_round"], "X_CROSS": parameters["x_cross"],
         "T_CROSS": parameters["t_cross"] * 1e9, "T_LEAD": parameters["t_lead"] * 1e9,
-        "TAU": parameters["tau"] * 1e9, "T_WAKE": parameters["wake"] * 1e9,
+        "TAU": parameters["tau"] * 1e9, "T_WAKE": parameters["wake"] * 1e9, "TRIM": trim & 15,
     }
+    if "trim_step" in parameters:
+        settings["TRIM_STEP"] = parameters["trim_step"]
     model = os.path.join(ROOT, "model")
     command = ["iverilog", "-g2012", "-Wall", "-I", model, "-o", "tb.vvp"]
     command += [f"-Prectifier_tb.{key}={value!r}" for key, value in settings.items()]

@@ -11,35 +11,47 @@
 // the outputs settle towards
 //   HP = VCM + GAIN_P * p                + E_HP
 //   HN = VCM + GAIN_N * n                + E_HN
-//   FW = VCM + GAIN_P * p - GAIN_N * n   + E_FW
-// through one pole of time constant TAU, clipped at the rails. They are
-// held at VCM while PD is high, unknown, or the supply is below 3.0 V, and
-// for T_WAKE after that ends.
+//   FW = VCM + (1 + TRIM_STEP * k) * (GAIN_P * p - GAIN_N * n + E_FW)
+// with k the two's complement value of TRIM3..TRIM0, through one pole of
+// time constant TAU, clipped at the rails. They are held at VCM while PD
+// is high, unknown, or the supply is below 3.0 V, and for T_WAKE after
+// that ends. FW alone is held at VCM while any TRIM bit is unknown.
 
 `timescale 1ns / 1ps
 
 `include "rectifier_tt.svh"
 
+// A parameter file written before the gain trim has no step, so the
+// nominal 0.4% stands in for it.
+`ifndef RECTIFIER_TT_TRIM_STEP
+`define RECTIFIER_TT_TRIM_STEP 0.004
+`endif
+
 module rectifier #(
-  parameter real GAIN_P  = `RECTIFIER_TT_GAIN_P,   // V/V, positive lobe
-  parameter real GAIN_N  = `RECTIFIER_TT_GAIN_N,   // V/V, negative lobe
-  parameter real OFFSET  = `RECTIFIER_TT_OFFSET,   // V, referred to the input
-  parameter real E_FW    = `RECTIFIER_TT_E_FW,     // V, standing-current error at FW
-  parameter real E_HP    = `RECTIFIER_TT_E_HP,     // V, at HP
-  parameter real E_HN    = `RECTIFIER_TT_E_HN,     // V, at HN
-  parameter real V_ROUND = `RECTIFIER_TT_V_ROUND,  // V, rounding of the transfer at zero input
-  parameter real X_CROSS = `RECTIFIER_TT_X_CROSS,  // V, input span of the Z node's crossing
-  parameter real T_CROSS = `RECTIFIER_TT_T_CROSS,  // ns, Z node time constant at zero input
-  parameter real T_LEAD  = `RECTIFIER_TT_T_LEAD,   // ns, conveyor lead before the steering
-  parameter real TAU     = `RECTIFIER_TT_TAU,      // ns, output time constant
-  parameter real T_WAKE  = `RECTIFIER_TT_T_WAKE,   // ns, power-up delay
-  parameter real STEP    = 1.0                     // ns, evaluation step
+  parameter real GAIN_P    = `RECTIFIER_TT_GAIN_P,    // V/V, positive lobe
+  parameter real GAIN_N    = `RECTIFIER_TT_GAIN_N,    // V/V, negative lobe
+  parameter real OFFSET    = `RECTIFIER_TT_OFFSET,    // V, referred to the input
+  parameter real E_FW      = `RECTIFIER_TT_E_FW,      // V, standing-current error at FW
+  parameter real E_HP      = `RECTIFIER_TT_E_HP,      // V, at HP
+  parameter real E_HN      = `RECTIFIER_TT_E_HN,      // V, at HN
+  parameter real V_ROUND   = `RECTIFIER_TT_V_ROUND,   // V, rounding of the transfer at zero input
+  parameter real X_CROSS   = `RECTIFIER_TT_X_CROSS,   // V, input span of the Z node's crossing
+  parameter real T_CROSS   = `RECTIFIER_TT_T_CROSS,   // ns, Z node time constant at zero input
+  parameter real T_LEAD    = `RECTIFIER_TT_T_LEAD,    // ns, conveyor lead before the steering
+  parameter real TAU       = `RECTIFIER_TT_TAU,       // ns, output time constant
+  parameter real T_WAKE    = `RECTIFIER_TT_T_WAKE,    // ns, power-up delay
+  parameter real TRIM_STEP = `RECTIFIER_TT_TRIM_STEP, // V/V, FW gain for each step of TRIM
+  parameter real STEP      = 1.0                      // ns, evaluation step
 ) (
   input  real  VDD,
   input  real  VSS,
   input  real  VCM,
   input  real  IN,
   input  logic PD,
+  input  logic TRIM3,
+  input  logic TRIM2,
+  input  logic TRIM1,
+  input  logic TRIM0,
   output real  HP,
   output real  HN,
   output real  FW
@@ -51,25 +63,31 @@ module rectifier #(
   // ----------------------------------------------------------------------
   // State
   // ----------------------------------------------------------------------
-  realtime wake_at     = T_WAKE;
-  logic    awake       = 1'b0;
-  logic    pd_unknown  = 1'b0;
-  logic    supply_bad  = 1'b0;
-  real     supply;
-  real     x;
-  real     x_slow      = 0.0;
-  real     x_lead;
-  real     x_z         = 0.0;
-  real     tau_z;
-  real     r;
-  real     p;
-  real     n;
-  real     fw_dev      = 0.0;
-  real     hp_dev      = 0.0;
-  real     hn_dev      = 0.0;
-  real     decay;
+  realtime    wake_at      = T_WAKE;
+  logic       awake        = 1'b0;
+  logic       pd_unknown   = 1'b0;
+  logic       supply_bad   = 1'b0;
+  logic       trim_unknown = 1'b0;
+  logic [3:0] trim;
+  integer     code;
+  real        trim_gain;
+  real        supply;
+  real        x;
+  real        x_slow       = 0.0;
+  real        x_lead;
+  real        x_z          = 0.0;
+  real        tau_z;
+  real        r;
+  real        p;
+  real        n;
+  real        fw_dev       = 0.0;
+  real        hp_dev       = 0.0;
+  real        hn_dev       = 0.0;
+  real        decay;
 
   initial decay = $exp(-STEP / TAU);
+
+  assign trim = {TRIM3, TRIM2, TRIM1, TRIM0};
 
   function automatic real clip(input real value, input real low, input real high);
     clip = value < low ? low : (value > high ? high : value);
@@ -91,6 +109,9 @@ module rectifier #(
     if (PD === 1'b0 && (supply < SUPPLY_MIN || supply > SUPPLY_MAX) && !supply_bad)
       $warning("rectifier: supply %.3f V is outside %.1f to %.1f V", supply, SUPPLY_MIN, SUPPLY_MAX);
     supply_bad = PD === 1'b0 && (supply < SUPPLY_MIN || supply > SUPPLY_MAX);
+    if ($isunknown(trim) && !trim_unknown)
+      $warning("rectifier: TRIM is %b, FW held at VCM", trim);
+    trim_unknown = $isunknown(trim);
   end
 
   // ----------------------------------------------------------------------
@@ -106,6 +127,10 @@ module rectifier #(
     awake = $realtime >= wake_at;
     x     = IN - VCM - OFFSET;
 
+    // FW gain trim
+    code      = $isunknown(trim) ? 0 : $signed(trim);
+    trim_gain = 1.0 + TRIM_STEP * code;
+
     if (awake) begin
       // lead, crossing lag and rounded half-waves
       x_lead = x + T_LEAD / TAU * (x - x_slow);
@@ -119,7 +144,10 @@ module rectifier #(
       // output pole
       hp_dev = decay * hp_dev + (1.0 - decay) * (GAIN_P * p + E_HP);
       hn_dev = decay * hn_dev + (1.0 - decay) * (GAIN_N * n + E_HN);
-      fw_dev = decay * fw_dev + (1.0 - decay) * (GAIN_P * p - GAIN_N * n + E_FW);
+      if ($isunknown(trim))
+        fw_dev = 0.0;
+      else
+        fw_dev = decay * fw_dev + (1.0 - decay) * trim_gain * (GAIN_P * p - GAIN_N * n + E_FW);
     end else begin
       x_slow = x;
       x_z    = x;

@@ -33,7 +33,9 @@ module rectifier_tb #(
   parameter real T_CROSS   = `RECTIFIER_TT_T_CROSS,
   parameter real T_LEAD    = `RECTIFIER_TT_T_LEAD,
   parameter real TAU       = `RECTIFIER_TT_TAU,
-  parameter real T_WAKE    = `RECTIFIER_TT_T_WAKE
+  parameter real T_WAKE    = `RECTIFIER_TT_T_WAKE,
+  parameter real TRIM_STEP = `RECTIFIER_TT_TRIM_STEP,
+  parameter logic [3:0] TRIM = 4'b0000  // TRIM3..TRIM0, two's complement
 );
 
   real  vdd;
@@ -50,9 +52,11 @@ module rectifier_tb #(
     .GAIN_P(GAIN_P), .GAIN_N(GAIN_N), .OFFSET(OFFSET),
     .E_FW(E_FW), .E_HP(E_HP), .E_HN(E_HN),
     .V_ROUND(V_ROUND), .X_CROSS(X_CROSS), .T_CROSS(T_CROSS), .T_LEAD(T_LEAD),
-    .TAU(TAU), .T_WAKE(T_WAKE)
+    .TAU(TAU), .T_WAKE(T_WAKE), .TRIM_STEP(TRIM_STEP)
   ) dut (
-    .VDD(vdd), .VSS(0.0), .VCM(vcm), .IN(vin), .PD(pd), .HP(hp), .HN(hn), .FW(fw)
+    .VDD(vdd), .VSS(0.0), .VCM(vcm), .IN(vin), .PD(pd),
+    .TRIM3(TRIM[3]), .TRIM2(TRIM[2]), .TRIM1(TRIM[1]), .TRIM0(TRIM[0]),
+    .HP(hp), .HN(hn), .FW(fw)
   );
 
   // ----------------------------------------------------------------------

@@ -246,14 +246,15 @@ xlinen4      line3    spcas    VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=
 
 * X is not compared with IN: a window of a few mV closes each time a 20 mV input
 * crosses VCM before the conveyor has started, and a settled X trails a 150 mV
-* input by up to 9 mV. Compensation capacitors that kept their charge would still
-* start empty after a supply ramp. The conveyor's settling is therefore covered
-* by a delay made from the same reference current that slews it. The delay runs
-* from pb coming up, beside the line sensing, and the wakeup bench prints its
-* margin at every corner.
-xtmsrc       tm       pb       VDD      VDD  sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; a quarter pb unit, 0.25 uA
+* input by up to 9 mV. The conveyor's settling is covered by a delay instead.
+* Released at the positive peak, Z can reach its level only once the Io chain
+* has slewed the PMOS steering replica's gate sp about 1 V down, so the delay
+* runs from the Io chain's own current and starts with it. The timing gate is
+* held in inversion by VDD, so its capacitance holds from tm = 0, where a gate
+* on tm has almost none below its threshold.
+xtmsrc       tm       pio      VDD      VDD  sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; a quarter Io unit, starts with the Io chain
 xtmrst       tm       enb      VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
-xtmcap       VSS      tm       VSS      VSS  sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u              ; 100 um2 of gate, VDD/2 about 2.5 us after release
+xtmcap       tm       VDD      tm       VSS  sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; gate on VDD, inverted over the whole ramp
 xtmp         tmb      tm       VDD      VDD  sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtmn         tmb      tm       VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -23,6 +23,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import characterise  # noqa: E402
+import params  # noqa: E402
 
 characterise.ROOT = str(ROOT)
 failures = []
@@ -180,8 +181,9 @@ raises("corner_flat", measure.corner_frequency, frequencies, [1.0] * len(frequen
 # The reference steps the model's equations here on a grid ten times
 # finer, with VCM ideal, and takes the means over the same window.
 
-def reference(parameters, amp, freq, start, stop, release=20e-6, step=0.1e-9):
+def reference(parameters, amp, freq, start, stop, release=20e-6, step=0.1e-9, trim=0):
     p = parameters
+    trim_gain = 1 + p["trim_step"] * trim if trim else 1.0
     sums = [0.0, 0.0, 0.0]
     count = 0
     slow = x_z = fw = hp = hn = 0.0
@@ -201,7 +203,7 @@ def reference(parameters, amp, freq, start, stop, release=20e-6, step=0.1e-9):
         decay = math.exp(-step / p["tau"])
         hp = decay * hp + (1 - decay) * (p["gain_p"] * up + p["e_hp"])
         hn = decay * hn + (1 - decay) * (p["gain_n"] * down + p["e_hn"])
-        fw = decay * fw + (1 - decay) * (p["gain_p"] * up - p["gain_n"] * down + p["e_fw"])
+        fw = decay * fw + (1 - decay) * trim_gain * (p["gain_p"] * up - p["gain_n"] * down + p["e_fw"])
         if time >= start:
             sums[0] += fw
             sums[1] += hp
@@ -211,21 +213,22 @@ def reference(parameters, amp, freq, start, stop, release=20e-6, step=0.1e-9):
     return [total / count for total in sums]
 
 
-def model_case(name, amp, freq, parameters, start, tolerance, r_vcm=0.0):
+def model_case(name, amp, freq, parameters, start, tolerance, r_vcm=0.0, trim=0):
     stop = start + 2 / freq
     with tempfile.TemporaryDirectory() as folder:
-        rows = characterise.model_run(folder, parameters, amp, 3.3, freq=freq, stop=stop + 1e-6, r_vcm=r_vcm)
+        rows = characterise.model_run(folder, parameters, amp, 3.3, freq=freq, stop=stop + 1e-6, r_vcm=r_vcm,
+                                      trim=trim)
     times = [row[0] for row in rows]
     means = [measure.window_mean(times, [row[column] for row in rows], start, stop) for column in (1, 2, 3)]
     return times, rows, means, stop
 
 
-def against_reference(name, amp, freq, parameters, start, tolerance):
-    times, rows, means, stop = model_case(name, amp, freq, parameters, start, tolerance)
-    wanted = reference(parameters, amp, freq, start, stop)
+def against_reference(name, amp, freq, parameters, start, tolerance, trim=0):
+    times, rows, means, stop = model_case(name, amp, freq, parameters, start, tolerance, trim=trim)
+    wanted = reference(parameters, amp, freq, start, stop, trim=trim)
     for label, got, expected in zip(("fw", "hp", "hn"), means, wanted):
         check(f"{name}_{label}_mean", close(got, expected, tolerance * amp), f"{got:.9g} against {expected:.9g}")
-    return times, rows
+    return times, rows, means
 
 
 plain = {"gain_p": 1.0, "gain_n": 1.0, "offset": 0.0, "e_fw": 0.0, "e_hp": 0.0, "e_hn": 0.0,
@@ -257,10 +260,50 @@ else:
     check("model_vcm_fed_fw", close(fed[0], expected, 1e-6 * 0.1), f"{fed[0]:.9g} against {expected:.9g}")
 
     # 500 kHz: HP must sit at its error level late in each negative half-period
-    times, rows = against_reference("model_fast", 0.05, 500e3, shifted, 30e-6, 2e-4)
+    times, rows, _ = against_reference("model_fast", 0.05, 500e3, shifted, 30e-6, 2e-4)
     quiet = [row[2] for t, row in zip(times, rows)
              if 30e-6 <= t < 38e-6 and math.sin(2 * math.pi * 500e3 * t) < -0.9]
     check("model_fast_hp_quiet", bool(quiet) and max(abs(value - 0.3e-3) for value in quiet) < 5e-6)
+
+    # FW trim at both ends of the range and one code between. The whole FW
+    # deviation scales, so with VCM ideal each mean is the 0000 mean times
+    # exactly 1 + step x code, and HP and HN do not move.
+    trimmed = dict(shifted, trim_step=0.005)
+    _, _, untrimmed = against_reference("model_trim_0000", 0.1, 50e3, trimmed, 40e-6, 2e-4)
+    for bits, code in (("1000", -8), ("0111", 7), ("1101", -3)):
+        _, _, means = against_reference(f"model_trim_{bits}", 0.1, 50e3, trimmed, 40e-6, 2e-4, trim=code)
+        ratio = means[0] / untrimmed[0]
+        check(f"model_trim_{bits}_fw_gain", close(ratio, 1 + 0.005 * code, 1e-6), f"{ratio:.9f}")
+        check(f"model_trim_{bits}_hp_hn_fixed", means[1:] == untrimmed[1:], f"{means[1:]} against {untrimmed[1:]}")
+    raises("model_trim_outside", lambda: characterise.model_run("unused", trimmed, 0.1, 3.3, trim=8))
+
+    # one TRIM bit unknown: warned, FW held at VCM, HP still follows
+    with tempfile.TemporaryDirectory() as folder:
+        top = pathlib.Path(folder) / "top.sv"
+        top.write_text('''`timescale 1ns / 1ps
+module top;
+  real hp, hn, fw;
+  rectifier #(.GAIN_P(1.0), .GAIN_N(1.0), .OFFSET(0.0), .E_FW(0.0), .E_HP(0.0), .E_HN(0.0), .V_ROUND(0.0),
+              .T_WAKE(1000.0)) dut (.VDD(3.3), .VSS(0.0), .VCM(1.65), .IN(1.67), .PD(1'b0),
+                                    .TRIM3(1'b0), .TRIM2(1'bx), .TRIM1(1'b1), .TRIM0(1'b1),
+                                    .HP(hp), .HN(hn), .FW(fw));
+  initial begin
+    #5000.5;
+    $display("fw %.9f hp %.9f", fw - 1.65, hp - 1.65);
+    $finish;
+  end
+endmodule
+''')
+        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-o", "top.vvp",
+                                str(ROOT / "model" / "rectifier.sv"), str(top)], cwd=folder, capture_output=True, text=True)
+        check("trim_unknown_compiles", built.returncode == 0 and not (built.stdout + built.stderr).strip(),
+              (built.stdout + built.stderr).strip())
+        ran = subprocess.run(["vvp", "-n", "top.vvp"], cwd=folder, capture_output=True, text=True, timeout=60)
+        text = ran.stdout + ran.stderr
+    levels = re.findall(r"^fw (\S+) hp (\S+)$", text, re.MULTILINE)
+    check("trim_unknown_warns", "TRIM is 0x11, FW held at VCM" in text, text[-500:])
+    check("trim_unknown_fw_held", len(levels) == 1 and float(levels[0][0]) == 0.0, text[-500:])
+    check("trim_unknown_hp_follows", len(levels) == 1 and close(float(levels[0][1]), 0.02, 1e-6), text[-500:])
 
     # held at VCM through PD and the power-up delay
     times, rows, _, _ = model_case("model_held", 0.1, 50e3, dict(plain, wake=7e-6), 40e-6, 0)
@@ -282,10 +325,11 @@ else:
     counts = re.findall(r"^(\d+) passed, (\d+) failed$", text, re.MULTILINE)
     check("check_bench_count_line", len(counts) == 1, text[-500:])
     if len(counts) == 1:
-        check("check_bench_passes", int(counts[0][0]) >= 30 and counts[0][1] == "0", f"{counts[0]}")
+        check("check_bench_passes", int(counts[0][0]) >= 50 and counts[0][1] == "0", f"{counts[0]}")
     check("check_bench_warns_pd", "PD is x, outputs held at VCM" in text)
     check("check_bench_warns_low_supply", "supply 2.900 V is outside 3.0 to 3.6 V" in text)
     check("check_bench_warns_high_supply", "supply 3.700 V is outside 3.0 to 3.6 V" in text)
+    check("check_bench_warns_trim", "TRIM is 1x01, FW held at VCM" in text)
 
 # ----------------------------------------------------------------------
 # Parameter files of each corner
@@ -313,6 +357,7 @@ for corner in ("tt", "slow", "fast"):
 module top;
   real hp, hn, fw;
   rectifier #(`RECTIFIER_{corner.upper()}) dut (.VDD(3.3), .VSS(0.0), .VCM(1.65), .IN(1.65), .PD(1'b1),
+                                              .TRIM3(1'b0), .TRIM2(1'b0), .TRIM1(1'b0), .TRIM0(1'b0),
                                               .HP(hp), .HN(hn), .FW(fw));
 endmodule
 ''')
@@ -320,6 +365,80 @@ endmodule
                                 str(ROOT / "model" / "rectifier.sv"), str(top)], cwd=folder, capture_output=True, text=True)
     check(f"params_{corner}_compile", built.returncode == 0 and not (built.stdout + built.stderr).strip(),
           (built.stdout + built.stderr).strip())
+
+
+# ----------------------------------------------------------------------
+# Parameter files from model and trim bench runs
+# ----------------------------------------------------------------------
+# The runs are laid out as signoff sim leaves them, and the trim bench's
+# log holds the lines around its figures that ngspice prints.
+
+TRIM_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim: gains at the positive peak from code -8 to 7: 0.9679 0.9719 1 1.028
+{figures}
+trim_step = 1.01
+"""
+
+
+def runs_folder(folder, trim_figures, trim_runs=("tt",)):
+    for amp in ("0.02", "0.15"):
+        run = folder / "tt" / "spec" / "model" / f"tt_amp_{amp}"
+        run.mkdir(parents=True)
+        characterise.write_parameters(run / "parameters.txt", dict(plain, wake=4e-6 if amp == "0.02" else 4.5e-6))
+    for name in trim_runs:
+        run = folder / "trim" / "tt" / "spec" / "trim" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(TRIM_LOG.format(figures=trim_figures))
+    return str(folder)
+
+
+with tempfile.TemporaryDirectory() as folder:
+    runs = runs_folder(pathlib.Path(folder) / "good", "trim_down_pct = 3.2\ntrim_up_pct = 2.9")
+    step, path = params.corner_trim_step(runs, "tt")
+    check("params_trim_step", close(step, 6.1 / 15 / 100, 1e-12), f"{step:.9g}")
+    check("params_trim_log", path.endswith("trim/tt/spec/trim/tt/run.log"), path)
+    text = params.corner_file(runs, "tt")
+    check("params_trim_defined", f"`define RECTIFIER_TT_TRIM_STEP  {6.1 / 15 / 100:.6g}" in text)
+    check("params_trim_override", ".TRIM_STEP(`RECTIFIER_TT_TRIM_STEP)" in text)
+    comment = " ".join(line[2:].strip() for line in text.splitlines() if line.startswith("//"))
+    check("params_trim_source", "trim bench (trim --corner tt)" in comment
+          and "(trim_up_pct + trim_down_pct) / 15" in comment and "trim/tt/spec/trim/tt/run.log" in comment)
+    check("params_wake_longest", "`define RECTIFIER_TT_T_WAKE     4500" in text)
+
+    # the written file sets the instance's step
+    if shutil.which("iverilog") is not None and shutil.which("vvp") is not None:
+        (pathlib.Path(folder) / "rectifier_tt.svh").write_text(text)
+        top = pathlib.Path(folder) / "top.sv"
+        top.write_text('''`timescale 1ns / 1ps
+`include "rectifier_tt.svh"
+module top;
+  real hp, hn, fw;
+  rectifier #(`RECTIFIER_TT) dut (.VDD(3.3), .VSS(0.0), .VCM(1.65), .IN(1.65), .PD(1'b1),
+                                  .TRIM3(1'b0), .TRIM2(1'b0), .TRIM1(1'b0), .TRIM0(1'b0),
+                                  .HP(hp), .HN(hn), .FW(fw));
+  initial begin
+    $display("step %.9g", dut.TRIM_STEP);
+    $finish;
+  end
+endmodule
+''')
+        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", folder, "-o", "top.vvp",
+                                str(ROOT / "model" / "rectifier.sv"), str(top)], cwd=folder, capture_output=True, text=True)
+        ran = subprocess.run(["vvp", "-n", "top.vvp"], cwd=folder, capture_output=True, text=True, timeout=60)
+        got = re.findall(r"^step (\S+)$", ran.stdout, re.MULTILINE)
+        check("params_trim_in_model", built.returncode == 0 and len(got) == 1
+              and close(float(got[0]), 6.1 / 15 / 100, 1e-8), (built.stderr + ran.stdout)[-500:])
+
+    bad = pathlib.Path(folder)
+    for label, figures, trim_runs in (("missing", "trim_down_pct = 3.2", ("tt",)),
+                                      ("wrong_way", "trim_down_pct = 3.2\ntrim_up_pct = -2.9", ("tt",)),
+                                      ("twice", "trim_down_pct = 3.2\ntrim_up_pct = 2.9\ntrim_up_pct = 2.9", ("tt",)),
+                                      ("nan", "trim_down_pct = 3.2\ntrim_up_pct = nan", ("tt",)),
+                                      ("garbled", "trim_down_pct = 3.2\ntrim_up_pct = 2.9 %", ("tt",)),
+                                      ("no_run", "", ()),
+                                      ("two_runs", "trim_down_pct = 3.2\ntrim_up_pct = 2.9", ("tt", "tt_amp_0.02"))):
+        runs = runs_folder(bad / label, figures, trim_runs)
+        raises(f"params_trim_{label}", params.corner_file, runs, "tt")
 
 
 # ----------------------------------------------------------------------

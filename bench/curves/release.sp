@@ -20,7 +20,7 @@ rsrc  src   in    1k
 * macro released from power-down at 20 us
 vpd   pd    0     pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
 
-xdut  vdd 0 vcm in pd hp hn fw rectifier
+xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p

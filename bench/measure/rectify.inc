@@ -2,12 +2,16 @@
 * rectify.inc
 * Means of the rectified outputs over two periods
 * ----------------------------------------------------------------------
-* Needs a transient past 100 us of a 50 kHz sine starting at zero phase,
+* Needs a transient past 60 us of a 50 kHz sine starting at zero phase,
 * the vector peak (input peak in V), nodes fw, hp, hn, vcm and the source
 * vdd. Means are taken on a uniform grid, because meas avg is biased by
 * about one time step at the window ends, 0.2% of a lobe here.
 * The wrong-half shares are the part of a half-wave output's area that lies
 * in the input's other half-periods, so a swapped pair reads 100%.
+* The first period is left for the macro to settle from its operating
+* point. Means over 20 to 40 us and over 60 to 100 us agreed within
+* 0.00001 points at tt and 150 mV, so the window is the second and third
+* periods.
 .control
 let fwdev = v(fw) - v(vcm)
 let hpdev = v(hp) - v(vcm)
@@ -15,16 +19,16 @@ let hndev = v(vcm) - v(hn)
 let isup  = -i(vdd)
 linearize fwdev hpdev hndev isup
 
-* window edges on the grid, last two periods
+* window edges on the grid, second and third periods
 let dt    = time[1] - time[0]
-let n0    = floor(60u / dt + 0.5)
-let n1    = floor(70u / dt + 0.5)
-let n2    = floor(80u / dt + 0.5)
-let n3    = floor(90u / dt + 0.5)
-let n4    = floor(100u / dt + 0.5)
+let n0    = floor(20u / dt + 0.5)
+let n1    = floor(30u / dt + 0.5)
+let n2    = floor(40u / dt + 0.5)
+let n3    = floor(50u / dt + 0.5)
+let n4    = floor(60u / dt + 0.5)
 
 if length(time) le n4
-  echo "rectify: the transient ends before 100 us, no figure printed"
+  echo "rectify: the transient ends before 60 us, no figure printed"
 else
   let fwavg    = mean(fwdev[n0, n4 - 1])
   let hpavg    = mean(hpdev[n0, n4 - 1])

@@ -55,30 +55,30 @@ EOF
   } > "$name.sp"
 }
 
-rectify_case rectify_ideal    "abs($X)" "max($X,0)" "min($X,0)" 101u \
+rectify_case rectify_ideal    "abs($X)" "max($X,0)" "min($X,0)" 61u \
   "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01" "lobe_pct 0 0.01" \
   "hp_wrong_pct 0 0.001" "hn_wrong_pct 0 0.001"
-rectify_case rectify_gain     "1.02*abs($X)" "0.97*max($X,0)" "1.01*min($X,0)" 101u \
+rectify_case rectify_gain     "1.02*abs($X)" "0.97*max($X,0)" "1.01*min($X,0)" 61u \
   "fw_err_pct 2.0 0.01" "hp_err_pct -3.0 0.01" "hn_err_pct 1.0 0.01" "lobe_pct 0 0.01" "idd_ua 80 0.01" \
   "hp_wrong_pct 0 0.001" "hn_wrong_pct 0 0.001"
-rectify_case rectify_lobe_pos "($X > 0 ? 1.01 : 0.99)*abs($X)" "max($X,0)" "min($X,0)" 101u \
+rectify_case rectify_lobe_pos "($X > 0 ? 1.01 : 0.99)*abs($X)" "max($X,0)" "min($X,0)" 61u \
   "lobe_pct 2.0 0.01" "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01"
-rectify_case rectify_lobe_neg "($X > 0 ? 0.99 : 1.01)*abs($X)" "max($X,0)" "min($X,0)" 101u \
+rectify_case rectify_lobe_neg "($X > 0 ? 0.99 : 1.01)*abs($X)" "max($X,0)" "min($X,0)" 61u \
   "lobe_pct -2.0 0.01" "fw_err_pct 0 0.01"
-rectify_case rectify_swapped  "abs($X)" "-min($X,0)" "-max($X,0)" 101u \
+rectify_case rectify_swapped  "abs($X)" "-min($X,0)" "-max($X,0)" 61u \
   "fw_err_pct 0 0.01" "hp_err_pct 0 0.01" "hn_err_pct 0 0.01" \
   "hp_wrong_pct 100 0.001" "hn_wrong_pct 100 0.001"
 
 # A constant leak of c times the peak reads (c/2) / (1/pi + c), so 1% on HP
 # reads 1.5230% and 3% on HN reads 4.3065%.
-rectify_case rectify_leak     "abs($X)" "max($X,0) + 0.01*{amp}" "min($X,0) - 0.03*{amp}" 101u \
+rectify_case rectify_leak     "abs($X)" "max($X,0) + 0.01*{amp}" "min($X,0) - 0.03*{amp}" 61u \
   "hp_wrong_pct 1.5230 0.001" "hn_wrong_pct 4.3065 0.001" "hp_err_pct 3.1416 0.01" "hn_err_pct 9.4248 0.01"
 
 # HP stuck at VCM has no area to share out, so its share must be skipped
 # without a division by zero, which would void the run.
-rectify_case rectify_dead     "abs($X)" "0" "min($X,0)" 101u \
+rectify_case rectify_dead     "abs($X)" "0" "min($X,0)" 61u \
   "hp_err_pct -100 0.01" "hn_err_pct 0 0.01" "hn_wrong_pct 0 0.001"
-rectify_case rectify_short    "abs($X)" "max($X,0)" "min($X,0)" 90u "none"
+rectify_case rectify_short    "abs($X)" "max($X,0)" "min($X,0)" 55u "none"
 
 # ----------------------------------------------------------------------
 # Dead zone
@@ -154,7 +154,7 @@ offset_case() {
 
 * output settling to a fixed offset from the common mode
 vcm   vcm   0     1.65
-vfw   fw    vcm   pwl(0 0.05 5u $level)
+vfw   fw    vcm   pwl(0 0.05 2u $level)
 
 .control
 tran 10n $tstop 0 50n
@@ -165,9 +165,9 @@ EOF
   } > "$name.sp"
 }
 
-offset_case offset_pos   1.2m  21u "fw_offset_mv 1.2 0.0001"
-offset_case offset_neg   -0.7m 21u "fw_offset_mv -0.7 0.0001"
-offset_case offset_short 1.2m  19u "none"
+offset_case offset_pos   1.2m  5.5u "fw_offset_mv 1.2 0.0001"
+offset_case offset_neg   -0.7m 5.5u "fw_offset_mv -0.7 0.0001"
+offset_case offset_short 1.2m  4.5u "none"
 
 # ----------------------------------------------------------------------
 # Loop gain
@@ -580,75 +580,89 @@ EOF
 # ----------------------------------------------------------------------
 # PD levels
 # ----------------------------------------------------------------------
-# Ideal state signals switch on a 10 mV tanh edge at given PD levels, one
-# set for the rising sweep and one for the falling sweep. Arguments: name,
-# description, the rising levels of en, enb and iref, the falling levels
-# of en, enb and iref, the awake current, then the expect lines.
+# PD ramps up from 10 to 43 us and down from 53 to 86 us. Ideal state
+# signals switch on a 10 mV tanh edge at given PD levels, one set before
+# 48 us (rising ramp) and one after it (falling ramp). The supply current
+# is 200 nA times exp((high - PD) / 50 mV), capped at 1 uA, plus 80 uA on
+# iref's edge. Arguments: name, description, the rising levels of en, enb
+# and iref, the falling levels of en, enb and iref, the awake current, the
+# high level, then the expect lines.
+ramp()      { echo "(time < 48u ? $1 : $2)"; }
 edge_down() { echo "(1 - tanh((v(pd) - $1) / 0.01))"; }
 edge_up()   { echo "(1 + tanh((v(pd) - $1) / 0.01))"; }
 
 pd_case() {
-  local name=$1 text=$2 up_en=$3 up_enb=$4 up_ref=$5 dn_en=$6 dn_enb=$7 dn_ref=$8 awake=$9
-  shift 9
+  local name=$1 text=$2 up_en=$3 up_enb=$4 up_ref=$5 dn_en=$6 dn_enb=$7 dn_ref=$8 awake=$9 high=${10}
+  shift 10
   {
     banner "$name" "$text"
     expects "$@"
     echo
-    echo ".csparam vmax = 3.3"
-    echo "vpd   pd    0     0"
+    echo ".csparam vmax  = 3.3"
+    echo ".csparam up0   = 10u"
+    echo ".csparam up1   = 43u"
+    echo ".csparam down0 = 53u"
+    echo ".csparam down1 = 86u"
+    echo "vpd   pd    0     pwl(0 0 10u 0 43u 3.3 53u 3.3 86u 0)"
     echo
-    echo "* state on the rising sweep"
-    echo "ben1  en1   0     v = 1.65 * $(edge_down "$up_en")"
-    echo "benb1 enb1  0     v = 1.65 * $(edge_up "$up_enb")"
-    echo "bref1 ref1  0     v = $awake / 2 * $(edge_down "$up_ref")"
-    echo
-    echo "* state on the falling sweep"
-    echo "ben2  en2   0     v = 1.65 * $(edge_down "$dn_en")"
-    echo "benb2 enb2  0     v = 1.65 * $(edge_up "$dn_enb")"
-    echo "bref2 ref2  0     v = $awake / 2 * $(edge_down "$dn_ref")"
+    echo "* state and supply current"
+    echo "ben   en    0     v = 1.65 * $(edge_down "$(ramp "$up_en" "$dn_en")")"
+    echo "benb  enb   0     v = 1.65 * $(edge_up "$(ramp "$up_enb" "$dn_enb")")"
+    echo "bref  ref   0     v = $awake / 2 * $(edge_down "$(ramp "$up_ref" "$dn_ref")")"
+    echo "bsup  sup   0     v = min(200n * exp(($high - v(pd)) / 0.05), 1u) + 40u * $(edge_down "$(ramp "$up_ref" "$dn_ref")")${SUP_EXTRA:-}"
     echo
     echo ".control"
-    echo "dc vpd 0 3.3 5m"
-    echo "set up_plot = \$curplot"
+    echo "tran 10n ${TSTOP:-90u} 0 10n"
     echo "let level = v(pd)"
-    echo "let en    = ${EN1:-v(en1)}"
-    echo "let enb   = v(enb1)"
-    echo "let iref  = v(ref1)"
-    echo
-    echo "dc vpd 3.3 0 -5m"
-    [ -n "${NODOWN:-}" ] || echo "set down_plot = \$curplot"
-    echo "let level = v(pd)"
-    echo "let en    = v(en2)"
-    echo "let enb   = v(enb2)"
-    echo "let iref  = v(ref2)"
+    echo "let en    = ${EN:-v(en)}"
+    echo "let enb   = v(enb)"
+    echo "let iref  = v(ref)"
+    echo "let isup  = v(sup)"
     echo ".endc"
     echo ".include bench/measure/pd_levels.inc"
     echo ".end"
   } > "$name.sp"
 }
 
+# The sleep current rises through 200 nA only on iref's edge, 30 mV below
+# enb's, so the high level is the wake level.
 pd_case pd_levels_known "Known-answer case of the PD levels, iref last down and first up" \
-  1.80 1.82 1.85  1.40 1.45 1.38  2u \
-  "ref_ua 2 0.001" "pd_off_v 1.85 0.002" "pd_off_spread_mv 50 2" "pd_on_v 1.38 0.002" "pd_on_spread_mv 70 2"
+  1.80 1.82 1.85  1.40 1.45 1.38  2u  0.5 \
+  "ref_ua 2 0.001" "pd_off_v 1.85 0.002" "pd_off_spread_mv 50 2" "pd_on_v 1.38 0.002" "pd_on_spread_mv 70 2" \
+  "pd_high_v 1.45 0.002"
 
 pd_case pd_levels_order "Known-answer case of the PD levels, en last down and enb first up" \
-  1.95 1.82 1.80  1.40 1.30 1.38  1u \
-  "ref_ua 1 0.001" "pd_off_v 1.95 0.002" "pd_off_spread_mv 150 2" "pd_on_v 1.30 0.002" "pd_on_spread_mv 100 2"
+  1.95 1.82 1.80  1.40 1.30 1.38  1u  2.2 \
+  "ref_ua 1 0.001" "pd_off_v 1.95 0.002" "pd_off_spread_mv 150 2" "pd_on_v 1.30 0.002" "pd_on_spread_mv 100 2" \
+  "pd_high_v 2.2 0.002"
 
-pd_case pd_levels_stuck "PD levels of a macro that never wakes on the falling sweep" \
-  1.80 1.82 1.85  -1 1.45 1.38  2u \
+pd_case pd_levels_near "PD levels with the sleep current rising 50 mV above the wake level" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u  1.5 \
+  "pd_on_v 1.38 0.002" "pd_high_v 1.5 0.002"
+
+pd_case pd_levels_stuck "PD levels of a macro that never wakes on the falling ramp" \
+  1.80 1.82 1.85  -1 1.45 1.38  2u  0.5 \
   "none"
 
 pd_case pd_levels_asleep "PD levels of a macro without reference current at 0 V" \
-  1.80 1.82 1.85  1.40 1.45 1.38  0 \
+  1.80 1.82 1.85  1.40 1.45 1.38  0  0.5 \
   "none"
 
-EN1="v(en1) * (1 - 0.9 * (abs(v(pd) - 1.0) lt 0.1))" \
-pd_case pd_levels_chatter "PD levels of an en that dips below half supply on the rising sweep" \
-  1.80 1.82 1.85  1.40 1.45 1.38  2u \
+EN="v(en) * (1 - 0.9 * ((abs(v(pd) - 1.0) lt 0.1) and (time lt 48u)))" \
+pd_case pd_levels_chatter "PD levels of an en that dips below half supply on the rising ramp" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u  0.5 \
   "none"
 
-NODOWN=1 \
-pd_case pd_levels_unset "PD levels without the falling sweep's plot named" \
-  1.80 1.82 1.85  1.40 1.45 1.38  2u \
+pd_case pd_levels_leak "PD levels of a macro drawing over 200 nA with PD at VDD" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u  3.5 \
+  "none"
+
+SUP_EXTRA=" + 300n * exp(-(v(pd) - 2.8) * (v(pd) - 2.8) / 4e-4)" \
+pd_case pd_levels_bump "PD levels of a sleep current that rises above 200 nA and falls back" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u  0.5 \
+  "none"
+
+TSTOP=80u \
+pd_case pd_levels_short "PD levels of a transient that ends on the falling ramp" \
+  1.80 1.82 1.85  1.40 1.45 1.38  2u  0.5 \
   "none"

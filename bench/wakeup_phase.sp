@@ -1,0 +1,20 @@
+* wakeup phase bench
+* ----------------------------------------------------------------------
+* wakeup_phase.sp
+* Power-down released at a chosen phase of the input
+* ----------------------------------------------------------------------
+.include netlist/rectifier.spice
+
+* released at 20 us, where the input stands at phase degrees of its period
+* (90 is the positive peak, 270 the negative one)
+vsig  src   mid   dc 0 sin(0 {amp} 50k 0 0 {phase})
+vpd   pd    0     pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
+
+.control
+save v(fw) v(vcm) v(fwr) v(vcmr) v(vdd) v(xdut.x) v(xref.x)
+save v(xdut.xcore.xmb.rel1) v(xdut.xcore.xmb.hold)
+tran 10n 71u 0 20n
+set release = 20u
+.endc
+.include bench/wakeup_pair.inc
+.end
