@@ -53,8 +53,7 @@ doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 # ----------------------------------------------------------------------
 # The model bench runs at each corner and both levels, the trim bench at
 # each corner, and model/params.py writes model/rectifier_CORNER.svh from
-# the runs' parameters and trim steps. About 25 minutes for the model
-# bench and up to 4 for each trim run.
+# the runs' parameters and trim steps. About 15 minutes.
 
 MODEL_RUNS    := build/model-params
 MODEL_CORNERS := tt slow fast
