@@ -255,12 +255,16 @@ HN follows HP with CM2 and CM4 in place of CM1 and CM3 (38.1 nA before,
 Every Io source and sink is now mirrored from two local diodes in strong
 inversion, an NMOS of 4/16 and a PMOS of 4/8. The reference pb unit only sets Io, so its own mismatch cancels out of every
 residue. The N mirror units are 4/8 and the P mirror units 8/4. With the
-mirror bank extracted the residue sigma is 15.1, 17.0 and 17.5 nA at HP, HN
-and FW (residue bench, 30 samples at tt). The FW mean error at 20 mV over 30
-samples at tt now lies within -5.01% to +5.81% as mean plus and minus three
-sigma, against a first-cut spread of -8.1% to +8.1% over the samples
-themselves (sigma 4.2%), so the stretch row fw_mean_mismatch is still missed
-(``signoff run signoff/rectifier.toml``, extracted mirror bank). Its figure
+mirror bank extracted, wake-up sequence included, the residue sigma is
+17.4, 14.8 and 19.3 nA at HP, HN and FW (``signoff sim bench/crossings.toml
+residue --corner tt --samples 30``), against 15.1, 17.0 and 17.5 nA before
+the wake-up sequence was added. The split by group above was not run again.
+The FW mean error at 20 mV over 30 samples at tt now lies within -5.88% to
++5.49% as mean plus and minus three sigma, against a first-cut spread of
+-8.1% to +8.1% over the samples themselves (sigma 4.2%), so the stretch row
+fw_mean_mismatch is still missed (``signoff sim signoff/rectifier.toml
+rectify --corner tt --at amp=0.02 --samples 30``, extracted mirror bank,
+TRIM at 0000). Its figure
 is the residue against a 12.7 mV mean, and the mirror groups that remain
 weigh about equally, so a further halving needs every unit at four times its
 area.
@@ -336,7 +340,8 @@ steps made from the circuit's state:
 - HP, HN and FW are held at VCM through transmission gates until hold
   falls, so every current that the waking bank puts out lands in the holds.
 - rel1 rises once nio, pio, ncas and pcas are each sensed at half their
-  current or more and a delay made from the reference current has run. It
+  current or more and a delay has run (timed by the Io chain since the
+  mend of section 3.14). It
   arms the second step. X is not compared with IN, because a settled X
   trails a 150 mV input by up to 9 mV and a few-mV window closes whenever a
   20 mV input crosses VCM before the conveyor has started. ncas and pcas now
@@ -358,8 +363,9 @@ steps made from the circuit's state:
 The wakeup bench prints the two steps' times and the conveyor's settling
 time, read as the last time that X is more than 2 mV from the X of the
 macro that never powers down. The table gives them from the sign-off run
-(``signoff run signoff/rectifier.toml`` in ``.ci/run`` on a clean clone,
-extracted mirror bank, the other cells from their schematics).
+before the mend of section 3.14 (``signoff run signoff/rectifier.toml`` in
+``.ci/run`` on a clean clone, extracted mirror bank, the other cells from
+their schematics, every release at the input's rising zero crossing).
 
 ==========================  =============  =============  =============
 Figure, 20 / 150 mV peak    slow           tt             fast
@@ -442,6 +448,57 @@ up, which disturbs X a little longer (conveyor settled at up to 2.1 us at
 slow and 150 mV, against 1.1 us with the clamps), but the outputs stay held
 until B, cm3in and cm4in are sensed at their levels, and every wake-up row
 is met with a shorter wake-up (table of section 3.10).
+
+3.14 First release step ahead of the conveyor at the positive peak
+------------------------------------------------------------------
+
+Released at the positive peak of a 150 mV input, the conveyor settled
+3.13 us after the release at slow, while rel1 rose at 2.78 us, so the
+margin was -0.37 us against 0.5 us (wakeup_phase bench at slow, phase 90,
+extracted mirror bank, before the mend). The restart case at slow and
+150 mV read -0.35 us. Node by node, the positive half needs Z to come down
+from the rail to one Vsg above sp, and sp, the gate of the PMOS steering
+replica, is held at VCM in power-down and must fall about 1 V to 0.46 V on
+the Io unit xrepps, which reaches it only once the Io chain is up. That
+took from 21.5 to 23.9 us in a release at 20 us, and X stayed 2 to 3 mV
+from the reference macro's X while Z followed. At the negative peak the
+NMOS replica's gate sn rises 0.8 V on a replica a quarter the size, which
+is why that half settled in time.
+
+The delay that stood for the conveyor's settling did not cover this. It
+charged an NMOS gate on tm from a quarter pb unit, and below its threshold
+that gate has almost no capacitance, so tm rose to 1.45 V within 0.5 us of
+the release and the delay ended about 1 us after it, before the line
+sensing. Doubling the gate area moved rel1 by 0.01 us. A gate on VDD fed
+from pb still ended with the line sensing, because pb's first undershoot
+charged tm to 0.8 V at once. The delay now runs from a quarter Io unit on
+pio, so it starts with the Io chain that slews sp and scales with the same
+current, and the timing gate is an NMOS whose gate is on VDD and whose
+channel is tm, which keeps it in inversion over the whole ramp (64 um2).
+rel1 now rises 3.8 to 5.0 us after the release.
+
+The table gives the wake-up figures after the mend at each corner, from
+``signoff sim signoff/rectifier.toml wakeup wakeup_phase restart --corner
+CORNER`` (extracted mirror bank, the other cells from their schematics).
+Phase 0 is the rising zero crossing, 90 the positive peak and 270 the
+negative peak; the restart releases 3 us after a zero crossing.
+
+===================================  ===========  ===========  ===========
+Figure                               slow         tt           fast
+===================================  ===========  ===========  ===========
+Conveyor settled, phase 90 (us)      3.40         1.99         1.02
+Step 1, rel1 (us)                    5.00         4.42         3.78
+Margin, 20 / 150 mV, phase 0 (us)    3.80 / 2.35  3.42 / 3.50  2.94 / 3.01
+Margin, 150 mV, phase 90 / 270 (us)  1.59 / 2.91  2.43 / 2.74  2.76 / 2.49
+Margin, restart, 20 / 150 mV (us)    3.77 / 1.62  3.49 / 2.51  3.00 / 2.84
+Wake-up time, worst (us)             6.39         5.67         4.84
+wake_over, worst (mV)                0.30         0.32         0.35
+wake_under, worst (mV)               -0.11        -0.97        -1.23
+===================================  ===========  ===========  ===========
+
+The wake-up now takes 4.0 to 6.4 us, against 3.1 to 4.3 us, because the
+holds open 0.1 to 1.2 us after rel1. That is inside the 10 us of the
+wake_time row and the plan's wake-up budget.
 
 4. Testbenches
 ==============
@@ -546,6 +603,39 @@ excursion cases run with tighter tolerances. ``sequence.inc`` placed after
 linearized plot current. ``wakeup.inc`` now returns to the transient at its
 end, and the case ``sequence_after_wakeup`` holds that.
 
+4.10 PD levels from DC sweeps that did not finish
+-------------------------------------------------
+
+With the gain trim and the mended wake-up in, the pd_levels bench's DC
+sweeps of PD failed at tt as well as at fast: near the switching point gmin
+and source stepping failed and ngspice's transient operating point stopped
+with the time step too small, after 4.5 minutes (``signoff sim
+bench/datasheet.toml pd_levels --corner tt``). The bench now reads both
+levels from one transient in which PD ramps up and down at 1 mV/us, which
+needs no operating point at each level. Its first version stopped at en's
+edge with the time step too small at node VCM, and neither itl4, rshunt, a
+trapezoidal method nor 10 pF on VCM moved it. The stop stayed with the
+mirror bank's schematic and an ideal resistor bank, and went away without
+the mirror bank. The bench runs with trtol=1, and each corner now takes
+about 75 s.
+
+4.11 Operating point lost in two mismatch samples
+-------------------------------------------------
+
+The first tap tree drove each level through a buffer of two inverters. With
+it, 2 of the 30 mismatch samples of the rectify bench at tt and 20 mV found
+no operating point: gmin stepping, source stepping and the transient
+fallback all failed, with NaN at the tree's nodes and at FW (``signoff sim
+signoff/rectifier.toml rectify --corner tt --at amp=0.02 --samples 30``,
+samples 7 and 27). A 1 Tohm shunt on the 14 tree nodes did not help, while
+ideal gate drives, gates tied to the rails or one inverter per bit each let
+both samples converge, and so did a 10 Tohm shunt on every node. The cause
+was not isolated further. Each bit now drives one gate of every switch of
+its level directly and the other through one inverter, as the plan has it,
+and all 30 samples converge without any shunt (same command). The trim
+search starts every sample from a supply ramp with PD high, as the wakeup
+bench does, so it does not depend on that operating point.
+
 5. Departures from the plan
 ===========================
 
@@ -633,7 +723,9 @@ judged at that level, so the two rectify columns also hold rows written for
 figure of the bank gain bench, which no row judges. The script keeps each
 run's log in ``build/crossings/`` and writes the table to
 ``build/crossings/table.rst``, from which the table below is copied. The
-whole set took 9 minutes.
+table is from the run with the wake-up sequence and the gain trim in, TRIM
+at 0000 (``make crossings``, mirror bank extracted); the runs took 15
+minutes on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -647,205 +739,205 @@ whole set took 9 minutes.
      - Rectify, 150 mV (``rectify`` ``--at amp=0.15``)
      - Power-down (``powerdown``)
    * - slow_high
-     - fw_err_pct -0.1337, met
-     - | pm_deg 72.86, met
-       | pm_peak_deg 72.86, met
+     - fw_err_pct -0.1972, met
+     - | pm_deg 72.54, met
+       | pm_peak_deg 72.54, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.04748
-       | fw_gain_pos_pct -0.005931
-       | fw_gain_err_pct 0.04748
+     - | fw_gain_neg_pct 0.04763
+       | fw_gain_pos_pct -0.005943
+       | fw_gain_err_pct 0.04763
        | fw_residue_na 7.681
-     - | fw_err_pct -0.1579, met
-       | hp_err_pct -0.2738, met
-       | hn_err_pct -0.09051, met
-       | lobe_pct -0.4748, met (stretch)
-       | idd_ua 41.32, met
-       | hp_wrong_pct 0.1947, met
-       | hn_wrong_pct 0.2175, met
-     - | fw_err_pct -0.1285, met
-       | hp_err_pct -0.2274, met
-       | hn_err_pct 0.01549, met
-       | lobe_pct -0.3244, met (stretch)
-       | idd_ua 71.38, met
-       | hp_wrong_pct 0.1149, met
-       | hn_wrong_pct 0.09878, met
+     - | fw_err_pct -0.2307, met
+       | hp_err_pct -0.2948, met
+       | hn_err_pct -0.1116, met
+       | lobe_pct -0.5259, missed (stretch)
+       | idd_ua 43.69, met
+       | hp_wrong_pct 0.2179, met
+       | hn_wrong_pct 0.2748, met
+     - | fw_err_pct -0.183, met
+       | hp_err_pct -0.2302, met
+       | hn_err_pct 0.01307, met
+       | lobe_pct -0.3466, met (stretch)
+       | idd_ua 73.76, met
+       | hp_wrong_pct 0.1221, met
+       | hn_wrong_pct 0.1528, met
      -
    * - fast_low
-     - fw_err_pct -0.2139, met
-     - | pm_deg 71.89, met
-       | pm_peak_deg 71.89, met
+     - fw_err_pct -0.1808, met
+     - | pm_deg 71.81, met
+       | pm_peak_deg 71.81, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.009112
+     - | fw_gain_neg_pct 0.009143
        | fw_gain_pos_pct -0.01044
        | fw_gain_err_pct -0.01044
        | fw_residue_na 12.04
-     - | fw_err_pct -0.2556, met
-       | hp_err_pct -0.336, met
-       | hn_err_pct -0.1763, met
-       | lobe_pct -0.3967, met (stretch)
-       | idd_ua 60.45, met
-       | hp_wrong_pct 0.1811, met
-       | hn_wrong_pct 0.196, met
-     - | fw_err_pct -0.2102, met
-       | hp_err_pct -0.321, met
-       | hn_err_pct -0.08024, met
-       | lobe_pct -0.335, met (stretch)
-       | idd_ua 96.38, met
-       | hp_wrong_pct 0.1095, met
-       | hn_wrong_pct 0.09858, met
-     - idd_na 3.542, met
+     - | fw_err_pct -0.2292, met
+       | hp_err_pct -0.3547, met
+       | hn_err_pct -0.1953, met
+       | lobe_pct -0.4449, met (stretch)
+       | idd_ua 63.93, met
+       | hp_wrong_pct 0.2034, met
+       | hn_wrong_pct 0.2509, met
+     - | fw_err_pct -0.1686, met
+       | hp_err_pct -0.3241, met
+       | hn_err_pct -0.08334, met
+       | lobe_pct -0.3556, met (stretch)
+       | idd_ua 99.86, met
+       | hp_wrong_pct 0.1164, met
+       | hn_wrong_pct 0.1479, met
+     - idd_na 4.657, met
    * - sf_cold
-     - fw_err_pct -0.1731, met
-     - | pm_deg 71.2, met
-       | pm_peak_deg 71.2, met
+     - fw_err_pct -0.161, met
+     - | pm_deg 70.89, met
+       | pm_peak_deg 70.89, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.03416
-       | fw_gain_pos_pct -0.01553
-       | fw_gain_err_pct 0.03416
+     - | fw_gain_neg_pct 0.03424
+       | fw_gain_pos_pct -0.01554
+       | fw_gain_err_pct 0.03424
        | fw_residue_na 8.662
-     - | fw_err_pct -0.2113, met
-       | hp_err_pct -0.3208, met
-       | hn_err_pct -0.115, met
-       | lobe_pct -0.4026, met (stretch)
-       | idd_ua 46.78, met
-       | hp_wrong_pct 0.1619, met
-       | hn_wrong_pct 0.1831, met
-     - | fw_err_pct -0.168, met
-       | hp_err_pct -0.2775, met
-       | hn_err_pct -0.02282, met
-       | lobe_pct -0.326, met (stretch)
-       | idd_ua 79.73, met
-       | hp_wrong_pct 0.1034, met
-       | hn_wrong_pct 0.08994, met
+     - | fw_err_pct -0.2064, met
+       | hp_err_pct -0.3389, met
+       | hn_err_pct -0.1332, met
+       | lobe_pct -0.4483, met (stretch)
+       | idd_ua 49.45, met
+       | hp_wrong_pct 0.1765, met
+       | hn_wrong_pct 0.2389, met
+     - | fw_err_pct -0.1475, met
+       | hp_err_pct -0.2802, met
+       | hn_err_pct -0.02521, met
+       | lobe_pct -0.346, met (stretch)
+       | idd_ua 82.41, met
+       | hp_wrong_pct 0.1079, met
+       | hn_wrong_pct 0.1404, met
      -
    * - sf_hot
-     - fw_err_pct -0.1797, met
-     - | pm_deg 74.67, met
-       | pm_peak_deg 74.67, met
+     - fw_err_pct -0.2315, met
+     - | pm_deg 74.41, met
+       | pm_peak_deg 74.41, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.0201
-       | fw_gain_pos_pct -0.00756
-       | fw_gain_err_pct 0.0201
+     - | fw_gain_neg_pct 0.02016
+       | fw_gain_pos_pct -0.007539
+       | fw_gain_err_pct 0.02016
        | fw_residue_na 10.26
-     - | fw_err_pct -0.2271, met
-       | hp_err_pct -0.3244, met
-       | hn_err_pct -0.1471, met
-       | lobe_pct -0.4017, met (stretch)
-       | idd_ua 53.61, met
-       | hp_wrong_pct 0.1917, met
-       | hn_wrong_pct 0.2162, met
-     - | fw_err_pct -0.1753, met
-       | hp_err_pct -0.2781, met
-       | hn_err_pct -0.05217, met
-       | lobe_pct -0.3259, met (stretch)
-       | idd_ua 86.03, met
-       | hp_wrong_pct 0.1208, met
-       | hn_wrong_pct 0.1073, met
-     - idd_na 3.624, met
+     - | fw_err_pct -0.2884, met
+       | hp_err_pct -0.3465, met
+       | hn_err_pct -0.1694, met
+       | lobe_pct -0.4561, met (stretch)
+       | idd_ua 56.71, met
+       | hp_wrong_pct 0.2133, met
+       | hn_wrong_pct 0.2773, met
+     - | fw_err_pct -0.2184, met
+       | hp_err_pct -0.2816, met
+       | hn_err_pct -0.05555, met
+       | lobe_pct -0.3494, met (stretch)
+       | idd_ua 89.14, met
+       | hp_wrong_pct 0.1273, met
+       | hn_wrong_pct 0.1615, met
+     - idd_na 4.809, met
    * - fs_cold
-     - fw_err_pct -0.1748, met
-     - | pm_deg 71.4, met
-       | pm_peak_deg 71.4, met
+     - fw_err_pct -0.1629, met
+     - | pm_deg 71.1, met
+       | pm_peak_deg 71.1, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.031
+     - | fw_gain_neg_pct 0.03107
        | fw_gain_pos_pct -0.005434
-       | fw_gain_err_pct 0.031
+       | fw_gain_err_pct 0.03107
        | fw_residue_na 8.608
-     - | fw_err_pct -0.215, met
-       | hp_err_pct -0.3239, met
-       | hn_err_pct -0.1128, met
-       | lobe_pct -0.4008, met (stretch)
-       | idd_ua 45.73, met
-       | hp_wrong_pct 0.1639, met
-       | hn_wrong_pct 0.1849, met
-     - | fw_err_pct -0.1688, met
-       | hp_err_pct -0.2757, met
-       | hn_err_pct -0.01675, met
-       | lobe_pct -0.3213, met (stretch)
-       | idd_ua 78.7, met
-       | hp_wrong_pct 0.105, met
-       | hn_wrong_pct 0.09148, met
+     - | fw_err_pct -0.2124, met
+       | hp_err_pct -0.3349, met
+       | hn_err_pct -0.1289, met
+       | lobe_pct -0.444, met (stretch)
+       | idd_ua 48.34, met
+       | hp_wrong_pct 0.1804, met
+       | hn_wrong_pct 0.2416, met
+     - | fw_err_pct -0.1488, met
+       | hp_err_pct -0.2773, met
+       | hn_err_pct -0.01894, met
+       | lobe_pct -0.3404, met (stretch)
+       | idd_ua 81.32, met
+       | hp_wrong_pct 0.1097, met
+       | hn_wrong_pct 0.1421, met
      -
    * - fs_hot
-     - fw_err_pct -0.1822, met
-     - | pm_deg 74.86, met
-       | pm_peak_deg 74.86, met
+     - fw_err_pct -0.234, met
+     - | pm_deg 74.6, met
+       | pm_peak_deg 74.6, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.01887
-       | fw_gain_pos_pct 0.0006669
-       | fw_gain_err_pct 0.01887
+     - | fw_gain_neg_pct 0.01893
+       | fw_gain_pos_pct 0.0006968
+       | fw_gain_err_pct 0.01893
        | fw_residue_na 10.17
-     - | fw_err_pct -0.2323, met
-       | hp_err_pct -0.3259, met
-       | hn_err_pct -0.1509, met
-       | lobe_pct -0.4082, met (stretch)
-       | idd_ua 52.38, met
-       | hp_wrong_pct 0.1963, met
-       | hn_wrong_pct 0.2217, met
-     - | fw_err_pct -0.1768, met
-       | hp_err_pct -0.2772, met
-       | hn_err_pct -0.04999, met
-       | lobe_pct -0.3241, met (stretch)
-       | idd_ua 84.83, met
-       | hp_wrong_pct 0.1231, met
-       | hn_wrong_pct 0.1096, met
-     - idd_na 3.407, met
+     - | fw_err_pct -0.2938, met
+       | hp_err_pct -0.3481, met
+       | hn_err_pct -0.1733, met
+       | lobe_pct -0.4627, met (stretch)
+       | idd_ua 55.41, met
+       | hp_wrong_pct 0.2185, met
+       | hn_wrong_pct 0.2833, met
+     - | fw_err_pct -0.2199, met
+       | hp_err_pct -0.2807, met
+       | hn_err_pct -0.05335, met
+       | lobe_pct -0.3473, met (stretch)
+       | idd_ua 87.85, met
+       | hp_wrong_pct 0.1298, met
+       | hn_wrong_pct 0.1639, met
+     - idd_na 4.563, met
    * - ss_res_low
-     - fw_err_pct -0.2181, met
-     - | pm_deg 70.6, met
-       | pm_peak_deg 70.6, met
+     - fw_err_pct -0.1148, met
+     - | pm_deg 70.32, met
+       | pm_peak_deg 70.32, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.009222
-       | fw_gain_pos_pct -0.04051
-       | fw_gain_err_pct -0.04051
+     - | fw_gain_neg_pct 0.009238
+       | fw_gain_pos_pct -0.04053
+       | fw_gain_err_pct -0.04053
        | fw_residue_na 7.859
-     - | fw_err_pct -0.2708, met
-       | hp_err_pct -0.3748, met
-       | hn_err_pct -0.163, met
-       | lobe_pct -0.3523, met (stretch)
-       | idd_ua 54.72, met
-       | hp_wrong_pct 0.141, met
-       | hn_wrong_pct 0.1571, met
-     - | fw_err_pct -0.2187, met
-       | hp_err_pct -0.343, met
-       | hn_err_pct -0.07434, met
-       | lobe_pct -0.3376, met (stretch)
-       | idd_ua 91.21, met
-       | hp_wrong_pct 0.09131, met
-       | hn_wrong_pct 0.08063, met
+     - | fw_err_pct -0.1738, met
+       | hp_err_pct -0.392, met
+       | hn_err_pct -0.1804, met
+       | lobe_pct -0.396, met (stretch)
+       | idd_ua 57.86, met
+       | hp_wrong_pct 0.1463, met
+       | hn_wrong_pct 0.2048, met
+     - | fw_err_pct -0.1072, met
+       | hp_err_pct -0.3458, met
+       | hn_err_pct -0.07694, met
+       | lobe_pct -0.3571, met (stretch)
+       | idd_ua 94.35, met
+       | hp_wrong_pct 0.09318, met
+       | hn_wrong_pct 0.1255, met
      -
    * - ff_res_high
-     - fw_err_pct -0.1326, met
-     - | pm_deg 75.73, met
-       | pm_peak_deg 75.73, met
+     - fw_err_pct -0.2538, met
+     - | pm_deg 75.46, met
+       | pm_peak_deg 75.46, met
      - span_mv 0, met
-     - | fw_gain_neg_pct 0.04796
-       | fw_gain_pos_pct 0.0541
-       | fw_gain_err_pct 0.0541
+     - | fw_gain_neg_pct 0.04829
+       | fw_gain_pos_pct 0.05446
+       | fw_gain_err_pct 0.05446
        | fw_residue_na 11.52
-     - | fw_err_pct -0.1242, met
-       | hp_err_pct -0.2422, met
-       | hn_err_pct -0.1068, met
-       | lobe_pct -0.5835, missed (stretch)
-       | idd_ua 45.64, met
-       | hp_wrong_pct 0.2702, met
-       | hn_wrong_pct 0.2856, met
-     - | fw_err_pct -0.1261, met
-       | hp_err_pct -0.2167, met
-       | hn_err_pct -0.004203, met
-       | lobe_pct -0.3379, met (stretch)
-       | idd_ua 75.24, met
-       | hp_wrong_pct 0.1409, met
-       | hn_wrong_pct 0.1249, met
-     - idd_na 4.798, met
+     - | fw_err_pct -0.2551, met
+       | hp_err_pct -0.2653, met
+       | hn_err_pct -0.1301, met
+       | lobe_pct -0.6405, missed (stretch)
+       | idd_ua 48.28, met
+       | hp_wrong_pct 0.3024, met
+       | hn_wrong_pct 0.3538, met
+     - | fw_err_pct -0.2381, met
+       | hp_err_pct -0.22, met
+       | hn_err_pct -0.007108, met
+       | lobe_pct -0.3621, met (stretch)
+       | idd_ua 77.88, met
+       | hp_wrong_pct 0.1551, met
+       | hn_wrong_pct 0.1822, met
+     - idd_na 6.209, met
 
-Every block works at every crossing, and every row is met but one. The
-stretch row lobe_match, written for 150 mV, misses at ff_res_high with a
-20 mV input, where ``lobe_pct`` reads -0.584% against its 0.5% limit. At
-150 mV, the level of the row, it reads -0.338% at that corner. The lowest
-loop margin is 70.6 degrees at ss_res_low, the FW mean error stays within
--0.27% to -0.12%, and the power-down current at the hot crossings is
-4.80 nA or less.
+Every block works at every crossing, and every row is met at its own
+level. The stretch row lobe_match, written for 150 mV, misses with a 20 mV
+input at ff_res_high (-0.641%) and slow_high (-0.526%) against its 0.5%
+limit. At 150 mV, the level of the row, it reads -0.362% and -0.347% at
+those corners. The lowest loop margin is 70.3 degrees at ss_res_low, the FW
+mean error stays within -0.29% to -0.11%, and the power-down current at the
+hot crossings is 6.21 nA or less.
 
 7. Real-number model
 ====================
@@ -916,3 +1008,73 @@ The straight lines fitted over 3 to 10 mV of each side took up the rounding
 near zero input, V_ROUND^2 / (2 x), about 1.5 uV of the 1.55 uV read as
 e_FW. The fit now takes the rounding off first, and e_FW reads 0.78 uV at
 tt.
+
+8. Gain trim
+============
+
+The FW load is a string of 15 segments of rppd 7 um by 0.81 um (40.05 ohm
+each with its contact heads) from the mirror bank's FW output, tap 15, down
+to tap 0, and a main part of four units of 7 um by 64.99 um (2419.8 ohm
+each) to VCM. Tap 8 reads -0.0009% against Rin at tt, -0.052% at slow and
++0.045% at fast (the resistor bank alone in ngspice with the kit's
+resistor models). The FW pin senses one tap through four levels of
+transmission gates (NMOS 1/0.45, PMOS 2/0.45), and each TRIM bit drives one
+gate of its level directly and the other through one inverter on VDD.
+
+The table gives the trim rows at each corner from ``signoff sim
+signoff/rectifier.toml trim --corner CORNER`` (extracted mirror bank, the
+other cells from their schematics).
+
+============================================  ======  ======  ======
+Figure                                        slow    tt      fast
+============================================  ======  ======  ======
+Fall of the gain at 1000, trim_down_pct (%)   3.155   3.203   3.247
+Rise of the gain at 0111, trim_up_pct (%)     2.760   2.803   2.841
+Step farthest from 0.4%, trim_step            0.986   1.001   1.015
+============================================  ======  ======  ======
+
+The planted fault tree_swap, with levels 0 and 3 driven by TRIM3 and TRIM0,
+reads trim_step 10.0 at tt (a step of ten taps), and the range figures
+turn negative.
+
+8.1 Headroom, output resistance and power-down
+----------------------------------------------
+
+At slow, 150 mV peak and code 0111, the top of the string and the FW peak
+reach VCM + 154 mV. The CM3 and CM2 FW cascodes keep a Vsd of 1.015 V or
+more against a saturation voltage of 0.156 V, and the NMOS Io sinks' cascodes
+keep 1.07 V of margin (a copy of the rectify bench with device probes, every
+cell from its schematic). The bottom units of CM3 and CM2 at FW sit at a Vsd
+of 0.205 V against a saturation voltage of 0.254 V at that corner. Their
+level is set by pcas, not by the string, so the trim leaves it unchanged.
+It is open, and the fw_mean rows are met at slow with it.
+
+The tree adds 16.7 to 16.9 kohm to the FW pin's output resistance at slow
+and 11.9 kohm at tt, for codes 0000, 0111 and 1000. With 1 pF the tree alone
+makes a pole at 9.4 MHz at slow, and the FW output's -3 dB point is 5.1 to
+5.3 MHz at slow and 6.3 to 6.5 MHz at tt (an AC copy of the macro with the
+extracted mirror bank). The supply current in power-down at fast is 6.21 nA
+at 0000 and 6.30 nA at 1111 (the powerdown bench and a copy with the TRIM
+pins tied to VDD).
+
+8.2 Trim bench and search
+-------------------------
+
+An operating point of its own for each code took about 7 s at tt, because
+each needed dynamic gmin stepping, so a corner took 3 min 46 s. The trim
+bench now sweeps a code index in one DC sweep with the TRIM pins decoded by
+behavioural sources, in 17 s at tt with the same gains to about 1e-5. A
+DC point ends within reltol of its solution, which at the default 1e-4 put
+the ideal cases up to 1.8 mV off, about three steps, so the bench runs at
+reltol 1e-6 and vntol 1e-9.
+
+The trim search starts each sample from a supply ramp with PD high and
+releases PD at 2 us. One period from 10 us read the same FW mean as the
+rectify bench over 60 to 100 us within 0.00004 points on four samples at
+0000, and two runs of one sample gave identical records. Over 30 samples
+at tt the FW mean error at 150 mV spans -1.54% to 1.24% untrimmed and
+-0.34% to 0.33% trimmed, as mean -+ 3 sigma (``signoff sim
+signoff/rectifier.toml trim_search --corner tt --samples 30``, extracted
+mirror bank). The trimmed sigma of 0.112% is the rounding to the step,
+0.4% over the square root of 12, or 0.115%. Codes -2 to +3 were picked, 0000
+in 12 samples.

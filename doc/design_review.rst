@@ -18,7 +18,8 @@ the plan later added the case numbered S1, and the review of the first
 transistor cut added the cases numbered B1 to B5. The plan's sections on the
 wake-up, the gain trim and the drawn macro were reviewed in the same way
 (cases W1, W2, H1 and T1), and the review of the built circuit, model and
-drawn mirror bank added the cases M1 to M6, L1 to L3 and C1.
+drawn mirror bank added the cases M1 to M6, L1 to L3 and C1. The review of
+the wake-up sequence added the cases V1 to V5.
 
 2. Findings
 ===========
@@ -190,9 +191,10 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
      - A trim code picked from a DC slope leaves out the standing-current
        residue, which takes the trimmed spread to about 0.65% against 0.5%.
      - medium
-     - The code is picked from the 150 mV mean. This comes with the gain
-       trim, which is not built yet.
-     - ``fw_trimmed``, not built yet
+     - The trim search picks the code from the FW mean of the 150 mV
+       transient at 0000 and runs the transient again at that code.
+     - ``fw_trimmed`` over 30 samples at tt, and the picker's tests in
+       ``make check``
    * - M1
      - The model saw an ideal VCM while the transistors' VCM pin sat behind
        10 ohm, which made about 95% of the 0.21% and 0.15% agreement.
@@ -283,3 +285,44 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        current.
      - ``pd_current_weak`` at fast, and the pd_levels bench of
        ``bench/datasheet.toml``
+   * - V1
+     - Released at the positive peak of a 150 mV input, the conveyor settled
+       3.1 to 3.2 us after the release at slow, after the first release
+       step, against a margin of 0.5 us; the restart case showed the same.
+     - high
+     - The delay that stands for the conveyor's settling runs from a quarter
+       Io unit, so it starts with the Io chain that slews the PMOS steering
+       replica, on a timing gate held in inversion from VDD (design notes,
+       section 3.14). The wakeup_phase bench releases PD at either peak.
+     - ``wake_time_peak``, ``wake_over_peak``, ``wake_under_peak`` and
+       ``wake_margin_peak`` at 90 and 270 degrees, and ``restart_over``,
+       ``restart_under``, ``restart_time`` and ``restart_margin``, every
+       corner
+   * - V2
+     - At slow with IN at VCM + 150 mV the loop bench's operating point
+       came from ngspice's transient fallback.
+     - low
+     - No change asked, because the transient operating point ran to its
+       end and its margin agrees with the other points.
+     - the loop bench's logs
+   * - V3
+     - No PD switching level at fast, because the DC sweep did not finish,
+       and no PD level above which the power-down current meets 200 nA.
+     - medium
+     - The pd_levels bench ramps PD up and down in one transient and reads
+       both levels at every corner (datasheet, section 5).
+     - the pd_levels bench of ``bench/datasheet.toml`` at slow, tt and fast
+   * - V4
+     - The corner crossings, the mismatch spread and the residue bench were
+       older than the wake-up sequence.
+     - medium
+     - Run again with the trim in and TRIM at 0000, each naming its run.
+     - design notes, sections 3.5 and 6, and datasheet, section 3.2
+   * - V5
+     - The sign-off took 22 to 37 minutes and about 137 core-minutes, and
+       the trim adds 60 transients.
+     - medium
+     - The rectify, offset, startup and trim search benches were shortened
+       without dropping a row, corner or sample, and the README names the
+       longest runs.
+     - the time of ``.ci/run`` on a clean clone (README, section 4)

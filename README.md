@@ -86,8 +86,8 @@ rejection, power-down levels, the model's parameters and the typical curves.
 | model_fw_fast at 500 kHz, fitted / model_fw_low at 1 mV (project) | model | within 0.5 points | -0.00004 / -0.21 | | |
 | fw_gain, the bank's FW current gain error (mirror bank) | bank | within 1% | 0.03% | -0.13% | 0.01% |
 
-The drawn mirror bank is 52,286 um2 (142.6 um by 366.7 um) and carries
-4,178 fF of wiring capacitance, and it passes the kit's DRC and LVS
+The drawn mirror bank is 52,080 um2 (142.6 um by 365.2 um) and carries
+4,179 fF of wiring capacitance, and it passes the kit's DRC and LVS
 (`signoff run signoff/mirror_bank.toml`, SIGNOFF PASS). Every binding row of
 the rectifier configuration is met, so it ends SIGNOFF PASS, with one
 stretch row missed. The five planted faults are caught: cancel_sink by
@@ -139,9 +139,10 @@ The macro has the pins below. PD is a CMOS input on the same supply.
 | VCM | input | common mode at VDD/2 from the channel's buffer, 10 ohm or less up to 1 MHz |
 | IN | input | 20 to 150 mV peak about VCM, from a 1 kohm source |
 | PD | input | high: power-down, every bias cut and every mirror gated off |
+| TRIM3 to TRIM0 | input | FW gain trim, two's complement, 0.4% a step: 0000 is the gain of one, 0111 is +2.8%, 1000 is -3.2%; static CMOS levels |
 | HP | output | VCM + max(IN - VCM, 0) |
 | HN | output | VCM + min(IN - VCM, 0) |
-| FW | output | VCM + abs(IN - VCM) |
+| FW | output | VCM + (1 + 0.004 k) abs(IN - VCM), k the signed TRIM code |
 
 ## 3. Contents
 
@@ -153,11 +154,12 @@ also drawn, by a script that places the kit's PCells.
 | netlist/bias.spice | beta-multiplier reference, start-up, current-starved PD input, bias lines |
 | netlist/ccii.spice | current conveyor: Miller op-amp with class-AB output and cascoded Z copies |
 | netlist/mirror_bank.spice | steering pair and replicas, CM1 to CM4, Io diodes, standing and cancellation sources, the wake-up sequence and output holds |
-| netlist/resistor_bank.spice | Rin and the three loads, 10 kohm rppd from identical units |
+| netlist/resistor_bank.spice | Rin and the HP and HN loads, 10 kohm rppd from identical units, and the FW string with its 16 taps and the TRIM tree |
 | netlist/rectifier.spice | the top, which only wires the four cells |
 | layout/mirror_bank.py | the mirror bank's layout, in common-centroid rows of unit devices |
 | layout/rules.py | the latch-up reach (LU.b) of every part of N+ to a contacted substrate tie, measured on a layout. The wide-line spacing is judged by the kit's DRC deck, which signoff runs |
 | bench/ | ngspice testbenches, one for each group of rows, and the block benches; bench/measure holds their measurements |
+| bench/trim_search.py, bench/trim_code.py | the trim search, a command bench over 30 mismatch samples, and its code picker |
 | bench/crossings.toml | the corner crossings and the block benches, outside CI |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | known-answer cases of the measurements, the rule-check cases, the model's tests, and the planted faults in tests/faults; tests/run_model_breaks.sh tries the model's tests against five deliberate breaks of characterise(), outside CI (about 4 minutes) |
@@ -185,12 +187,12 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the model's tests, and a read of each configuration |
+| `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the model's tests, the trim picker's tests, and a read of each configuration |
 | `make layout` | draws the mirror bank to build/gds/mirror_bank.gds, checking the latch-up reach as it draws (the wide-line spacing is judged by the kit's DRC deck that signoff runs) |
 | `make signoff` | `signoff run` whole on each configuration in signoff/ |
 | `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 9 minutes) |
 | `make curves` | the datasheet's curves and model sweeps at tt, outside CI (the model sweep alone took 9 minutes) |
-| `make model-params` | the model bench at tt, slow and fast at 20 and 150 mV, and the per-corner parameter files, outside CI (about 25 minutes) |
+| `make model-params` | the model bench at tt, slow and fast at 20 and 150 mV, and the trim bench at each corner, and the per-corner parameter files, outside CI (about 15 minutes) |
 | `make demo` | the rectify bench at tt and 100 mV peak, plotted to doc/plots/rectify_tt.png |
 | `make doc/plots/mirror_bank.png` | the layout plot |
 | `.ci/run` | what CI runs: `make check`, `make layout`, the pending list, then `signoff run` on every configuration |
