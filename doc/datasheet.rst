@@ -780,19 +780,19 @@ bank).
 ===========================  ==================  ========================
 Input                        Model, error (%)    Transistors, error (%)
 ===========================  ==================  ========================
-1 mV peak, 50 kHz            1.051               1.146
-2 mV peak, 50 kHz            -0.136
-5 mV peak, 50 kHz            -0.402
-10 mV peak, 50 kHz           -0.368
-20 to 300 mV peak, 50 kHz    -0.310 to -0.195
-100 mV peak, 5 to 50 kHz     -0.208 to -0.220
-100 mV peak, 100 kHz         -0.188
+1 mV peak, 50 kHz            0.942               1.150
+2 mV peak, 50 kHz            -0.189
+5 mV peak, 50 kHz            -0.422
+10 mV peak, 50 kHz           -0.379
+20 to 300 mV peak, 50 kHz    -0.315 to -0.196
+100 mV peak, 5 to 50 kHz     -0.210 to -0.222
+100 mV peak, 100 kHz         -0.189
 100 mV peak, 200 kHz         0.042
 100 mV peak, 500 kHz         2.033               2.033
 ===========================  ==================  ========================
 
 Below 20 mV the crossing lag takes up to 0.2 points more from the mean,
-and at 1 mV the rounding near zero input adds 1.3 points.
+and at 1 mV the rounding near zero input adds 1.2 points.
 
 The model has no steering through-current of its own and no wake-up
 excursion (section 5), and its response above 500 kHz is not fitted. No
