@@ -53,71 +53,97 @@ rejection, power-down levels, the model's parameters and the typical curves.
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | function_typical, FW mean error at 100 mV | rectify | within 3% | -0.18% | | |
-| function, FW mean error at 100 mV | rectify | within 3% | -0.18% | -0.17% | -0.20% |
-| fw_mean at 20 / 150 mV | rectify | within 3% | -0.24% / -0.18% | -0.25% / -0.17% | -0.20% / -0.19% |
+| function, FW mean error at 100 mV | rectify | within 3% | -0.18% | -0.22% | -0.15% |
+| fw_mean at 20 / 150 mV | rectify | within 3% | -0.24% / -0.18% | -0.30% / -0.22% | -0.15% / -0.15% |
 | deadzone | deadzone | 2 mV or less | 0 mV | 0 mV | 0 mV |
-| offset, 30 samples | offset | within 5 mV | -0.70 to 1.98 mV | | |
-| lobe_match at 150 mV (stretch) | rectify | within 0.5% | -0.34% | -0.36% | -0.35% |
+| offset, 30 samples | offset | within 5 mV | -0.88 to 2.09 mV | | |
+| lobe_match at 150 mV (stretch) | rectify | within 0.5% | -0.34% | -0.36% | -0.36% |
 | ccii_pm, lowest of IN at VCM and VCM +- 150 mV | loop | 55 deg or more | 72.6 deg | 73.9 deg | 71.3 deg |
-| startup after a 1 us / 1 ms ramp | startup | within 3% | -0.18% / -0.18% | -0.17% / -0.17% | -0.20% / -0.20% |
-| wakeup at 20 / 150 mV | wakeup | 2% or less | 3.1e-7% / 5.3e-8% | 2.5e-7% / 2.7e-8% | 2.0e-7% / 3.7e-8% |
-| pd_current | powerdown | 200 nA or less | | | 5.6 nA |
+| startup after a 1 us / 1 ms ramp | startup | within 3% | -0.19% / -0.19% | -0.23% / -0.23% | -0.16% / -0.16% |
+| wakeup at 20 / 150 mV | wakeup | 2% or less | 9.1e-7% / 5.1e-8% | 1.8e-5% / 1.5e-6% | 2.4e-7% / 4.4e-8% |
+| pd_current | powerdown | 200 nA or less | | | 6.2 nA |
 | idd_active at 150 mV | rectify | 120 uA or less | 84.2 uA | | |
 | model_agreement at 20 / 150 mV | model | within 2% | -0.07% / -0.03% | | |
 | hp_mean at 100 mV (project) | rectify | within 3% | -0.29% | -0.27% | -0.31% |
-| hn_mean at 100 mV (project) | rectify | within 3% | -0.07% | -0.06% | -0.09% |
+| hn_mean at 100 mV (project) | rectify | within 3% | -0.07% | -0.06% | -0.08% |
 | hp_wrong, HP's share in the negative half-periods (project) | rectify | 5% or less | 0.13% | 0.14% | 0.13% |
 | hn_wrong, HN's share in the positive half-periods (project) | rectify | 5% or less | 0.17% | 0.18% | 0.16% |
-| offset_extremes, 30 samples (project) | offset | within 5 mV | | -0.71 to 1.98 mV | -0.68 to 2.00 mV |
-| fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -6.02% to 6.12%, missed | | |
+| offset_extremes, 30 samples (project) | offset | within 5 mV | | -0.90 to 2.09 mV | -0.85 to 2.10 mV |
+| fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -5.88% to 5.49%, missed | | |
 | steer_leak at IN = VCM (project) | steer | 10 nA or less | 4.3 nA | 2.8 nA | 6.4 nA |
 | ccii_pm_peak, IN at VCM +- 150 mV (project) | loop | 55 deg or more | 72.6 deg | 73.9 deg | 71.3 deg |
-| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 3.58 / 3.57 us | 4.10 / 4.28 us | 3.29 / 3.12 us |
-| wake_over, FW above its settled waveform, 20 / 150 mV (project) | wakeup | 10 mV or less | 0.35 / 0.27 mV | 0.34 / 0.30 mV | 0.36 / 0.24 mV |
-| wake_under, lowest FW - VCM, 20 / 150 mV (project) | wakeup | -10 mV or more | -1.09 / -0.04 mV | -0.32 / -0.09 mV | -1.32 / -0.06 mV |
-| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 1.34 / 1.41 us | 1.65 / 0.68 us | 1.40 / 1.46 us |
-| restart_over / under / time after a second release, 20 mV (project) | restart | as wake_over, wake_under, wake_time | 0.35 mV / -0.07 mV / 3.58 us | | |
-| restart_over / under / time after a second release, 150 mV (project) | restart | as wake_over, wake_under, wake_time | 0.22 mV / -0.06 mV / 3.60 us | | |
-| pd_current_weak, PD at 0.8 VDD (project) | powerdown_weak | 200 nA or less | | | 71.0 nA |
+| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 5.64 / 5.50 us | 6.34 / 6.20 us | 4.84 / 4.70 us |
+| wake_over, FW above its settled waveform, 20 / 150 mV (project) | wakeup | 10 mV or less | 0.32 / 0.10 mV | 0.30 / 0.11 mV | 0.35 / 0.18 mV |
+| wake_under, lowest FW - VCM, 20 / 150 mV (project) | wakeup | -10 mV or more | -0.97 / -0.07 mV | -0.11 / -0.10 mV | -1.23 / -0.05 mV |
+| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 3.42 / 3.50 us | 3.80 / 2.35 us | 2.94 / 3.01 us |
+| wake_time_peak, released at the positive / negative peak, 150 mV (project) | wakeup_phase | 10 us or less | 5.42 / 4.67 us | 5.64 / 6.21 us | 4.71 / 3.98 us |
+| wake_over_peak, as wake_over (project) | wakeup_phase | 10 mV or less | 0.29 / 0.31 mV | 0.18 / 0.28 mV | 0.30 / 0.34 mV |
+| wake_under_peak, as wake_under (project) | wakeup_phase | -10 mV or more | -0.06 / -0.08 mV | -0.11 / -0.10 mV | -0.06 / -0.05 mV |
+| wake_margin_peak, as wake_margin (project) | wakeup_phase | 0.5 us or more | 2.43 / 2.74 us | 1.59 / 2.91 us | 2.76 / 2.49 us |
+| restart_over after a second release, 20 / 150 mV (project) | restart | 10 mV or less | 0.31 / 0.20 mV | 0.28 / 0.23 mV | 0.34 / 0.20 mV |
+| restart_under, 20 / 150 mV (project) | restart | -10 mV or more | -0.07 / -0.07 mV | -0.08 / -0.08 mV | -0.16 / -0.06 mV |
+| restart_time, 20 / 150 mV (project) | restart | 10 us or less | 5.67 / 5.51 us | 6.39 / 6.21 us | 4.84 / 4.70 us |
+| restart_margin, 20 / 150 mV (project) | restart | 0.5 us or more | 3.49 / 2.51 us | 3.77 / 1.62 us | 3.00 / 2.84 us |
+| pd_current_weak, PD at 0.8 VDD (project) | powerdown_weak | 200 nA or less | | | 71.6 nA |
 | model_e_fw, the model's standing-current error at FW (project) | model | within 0.05 mV | 0.00005 mV | | |
 | model_hp_mean / model_hn_mean at 20 mV, model less transistors (project) | model | within 0.5 points | -0.07 / 0.08 | | |
 | model_hp_mean / model_hn_mean at 150 mV, model less transistors (project) | model | within 0.5 points | -0.03 / 0.07 | | |
-| model_wake, the model's wake-up less the transistors' (project) | model | 0 to 0.5 us | 0.19 us | | |
-| model_fw_fast at 500 kHz, fitted / model_fw_low at 1 mV (project) | model | within 0.5 points | -0.00004 / -0.21 | | |
+| model_wake, the model's wake-up less the transistors' (project) | model | 0 to 0.5 us | 0.21 us | | |
+| model_fw_fast at 500 kHz, fitted / model_fw_low at 1 mV (project) | model | within 0.5 points | -0.00003 / -0.21 | | |
+| trim_range_down, gain fall at 1000 (project) | trim | 3.0% or more | 3.20% | 3.15% | 3.25% |
+| trim_range_up, gain rise at 0111 (project) | trim | 2.6% or more | 2.80% | 2.76% | 2.84% |
+| trim_step, the step farthest from 0.4%, in steps (project) | trim | 0.5 to 1.5 | 1.001 | 0.986 | 1.015 |
+| fw_trimmed, FW mean error at 150 mV after each sample's code, 30 samples (project) | trim_search | within 0.5% | -0.34% to 0.33% | | |
 | fw_gain, the bank's FW current gain error (mirror bank) | bank | within 1% | 0.03% | -0.13% | 0.01% |
 
 The drawn mirror bank is 52,080 um2 (142.6 um by 365.2 um) and carries
 4,179 fF of wiring capacitance, and it passes the kit's DRC and LVS
 (`signoff run signoff/mirror_bank.toml`, SIGNOFF PASS). Every binding row of
 the rectifier configuration is met, so it ends SIGNOFF PASS, with one
-stretch row missed. The five planted faults are caught: cancel_sink by
+stretch row missed. The six planted faults are caught: cancel_sink by
 function_typical, the same slip (cancel_sink_model) by the model's
 standing-current error model_e_fw, early_release by wake_margin,
-startup_gate by startup, and layout_fingers by LVS. Five deliberate breaks
-of the model's characterisation are caught by the model's tests
-(`tests/run_model_breaks.sh`, outside CI).
+startup_gate by startup, tree_swap by trim_step, and layout_fingers by LVS.
+Five deliberate breaks of the model's characterisation are caught by the
+model's tests (`tests/run_model_breaks.sh`, outside CI).
+
+The FW gain trim (TRIM3 to TRIM0) moves the FW gain in mean steps of 0.394%
+to 0.406%, over at least -3.15% to +2.76% at every corner, and over 30 mismatch samples
+at tt it takes the FW mean error at 150 mV from -1.54% to 1.24% untrimmed to
+-0.34% to 0.33% with each sample's best code (datasheet section 6). Tied to
+VSS, TRIM gives the untrimmed macro, which every other row judges.
 
 The stretch row fw_mean_mismatch is missed. At 20 mV the FW mean is
-12.7 mV, and the standing-current residue alone has a sigma of 17.5 nA at
-FW, or 0.175 mV and 1.4% of that mean (residue bench, 30 samples at tt,
-extracted bank, run before the wake-up sequence was added and not
-repeated). The design notes (section 3.5) give its contributors. The
-specification holds the FW mean on nominal devices, where every corner is
-met with margin.
+12.7 mV, and the standing-current residue alone has a sigma of 19.3 nA at
+FW, or 0.19 mV and 1.5% of that mean (`signoff sim bench/crossings.toml
+residue --corner tt --samples 30`, extracted bank). The design notes
+(section 3.5) give its contributors. The specification holds the FW mean on
+nominal devices, where every corner is met with margin.
 
 The dead zone reads 0 mV because FW stays above half its ideal value at every
 10 uV step of the sweep: the steering through-current and the residue hold FW
 slightly above VCM at zero input, more than the systematic offset takes
 away. After PD falls the outputs are held at VCM until the mirror bank's
-lines and mirrors are sensed at their levels, so FW joins its settled
-waveform 3.1 to 4.3 us after the release without an excursion (datasheet
-section 5, design notes section 3.10). Three benches (loop, offset and
-rectify) still reach some of their operating points only through ngspice's
-transient fallback, which signoff notes. `signoff/pending` holds the missed
-stretch row and the cells that are not drawn yet. The corner crossings were
-run once with `make crossings`, before the model, wake_time and wake-up
-sequence rows existed, and were not run again; design notes section 6
-holds the table.
+lines and mirrors are sensed at their levels and a delay timed by the Io
+chain has covered the conveyor's settling, so FW joins its settled waveform
+4.0 to 6.4 us after the release without an excursion, whether PD falls at a
+zero crossing or at either peak of the input (datasheet section 5, design
+notes sections 3.10 and 3.14). Some operating points of the loop, offset,
+rectify and trim benches are still found only through ngspice's transient
+fallback, which signoff notes. `signoff/pending` holds the missed stretch
+row and the cells that are not drawn yet. The corner crossings were run
+again with the trim in (`make crossings`); every row is met at every
+crossing at its own level (design notes section 6).
+
+The sign-off, `.ci/run` on a clean clone, took 24.8 minutes and 132
+core-minutes of CPU (user plus system, `/usr/bin/time`) on 8 cores, in the
+run before the start-up bench's last change. The longest parts, in minutes
+of run time summed over their runs, were the rectify bench (39 runs,
+19 minutes), the trim search (60 transients, about 23 minutes), the offset
+bench (90 samples, 17 minutes), the three wake-up benches (wakeup,
+wakeup_phase and restart, 6 runs each, 11 to 12 minutes each), the
+early_release fault (six wake-up runs, 9 minutes) and the startup bench with
+its fault (6 runs each, 6 and 8 minutes).
 
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
