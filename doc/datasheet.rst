@@ -102,12 +102,12 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - function, FW mean error
      - 100 mV peak
      - all
-     - -0.20% (fast)
+     - -0.22% (slow)
      - within 3%
    * - fw_mean, FW mean error
      - 20 and 150 mV peak
      - all
-     - -0.25% (slow, 20 mV)
+     - -0.30% (slow, 20 mV)
      - within 3%
    * - deadzone, input span with FW below half its ideal value
      - DC sweep about VCM
@@ -117,7 +117,7 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - offset, FW at zero input referred to the input
      - IN at VCM, 30 samples
      - tt
-     - -0.70 to 1.98 mV
+     - -0.88 to 2.09 mV
      - within 5 mV
    * - lobe_match, positive against negative lobe (stretch)
      - 150 mV peak
@@ -132,17 +132,17 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - startup, FW mean error after a supply ramp
      - 1 us and 1 ms ramps, 100 mV
      - all
-     - -0.20% (fast)
+     - -0.23% (slow)
      - within 3%
    * - wakeup, FW against its settled waveform from 10 us after release
      - 20 and 150 mV peak
      - all
-     - 3.1e-7% (tt, 20 mV)
+     - 1.8e-5% (slow, 20 mV)
      - 2% of the peak or less
    * - pd_current, supply current in power-down
      - PD high, carrier running
      - fast
-     - 5.6 nA
+     - 6.2 nA
      - 200 nA or less
    * - idd_active, supply current
      - 150 mV peak
@@ -162,7 +162,7 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - hn_mean, HN mean error (P)
      - 100 mV peak
      - all
-     - -0.09% (fast)
+     - -0.08% (fast)
      - within 3%
    * - hp_wrong, HP's share of area in the negative half-periods (P)
      - 100 mV peak
@@ -177,12 +177,12 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - offset_extremes, as offset (P)
      - IN at VCM, 30 samples
      - slow, fast
-     - -0.71 to 2.00 mV (fast)
+     - -0.90 to 2.09 mV (slow), -0.85 to 2.10 mV (fast)
      - within 5 mV
    * - fw_mean_mismatch, FW mean error under mismatch (P, stretch)
      - 20 mV peak, 30 samples
      - tt
-     - -6.02% to 6.12%, missed
+     - -5.88% to 5.49%, missed
      - within 3%
    * - steer_leak, current through both steering devices (P)
      - IN at VCM
@@ -197,42 +197,67 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - wake_time, time from release to FW within 2% of the peak (P)
      - 20 and 150 mV peak
      - all
-     - 4.28 us (slow, 150 mV)
+     - 6.34 us (slow, 20 mV)
      - 10 us or less
    * - wake_over, FW above its settled waveform in the 10 us after release (P)
      - 20 and 150 mV peak
      - all
-     - 0.36 mV (fast, 20 mV)
+     - 0.35 mV (fast, 20 mV)
      - 10 mV or less
    * - wake_under, lowest FW - VCM in the 10 us after release (P)
      - 20 and 150 mV peak
      - all
-     - -1.32 mV (fast, 20 mV)
+     - -1.23 mV (fast, 20 mV)
      - -10 mV or more
    * - wake_margin, conveyor settled to first release step (P)
      - 20 and 150 mV peak
      - all
-     - 0.68 us (slow, 150 mV)
+     - 2.34 us (slow, 150 mV)
+     - 0.5 us or more
+   * - wake_time_peak, as wake_time, released at either peak (P)
+     - 150 mV peak, 90 and 270 degrees
+     - all
+     - 6.21 us (slow, 270 degrees)
+     - 10 us or less
+   * - wake_over_peak, as wake_over, released at either peak (P)
+     - 150 mV peak, 90 and 270 degrees
+     - all
+     - 0.34 mV (fast, 270 degrees)
+     - 10 mV or less
+   * - wake_under_peak, as wake_under, released at either peak (P)
+     - 150 mV peak, 90 and 270 degrees
+     - all
+     - -0.11 mV (slow, 90 degrees)
+     - -10 mV or more
+   * - wake_margin_peak, as wake_margin, released at either peak (P)
+     - 150 mV peak, 90 and 270 degrees
+     - all
+     - 1.59 us (slow, 90 degrees)
      - 0.5 us or more
    * - restart_over, as wake_over after a second release (P)
      - 20 and 150 mV peak
-     - tt
-     - 0.35 mV (20 mV)
+     - all
+     - 0.34 mV (fast, 20 mV)
      - 10 mV or less
    * - restart_under, as wake_under after a second release (P)
      - 20 and 150 mV peak
-     - tt
-     - -0.07 mV (20 mV)
+     - all
+     - -0.16 mV (fast, 20 mV)
      - -10 mV or more
    * - restart_time, as wake_time after a second release (P)
      - 20 and 150 mV peak
-     - tt
-     - 3.60 us (150 mV)
+     - all
+     - 6.39 us (slow, 20 mV)
      - 10 us or less
+   * - restart_margin, as wake_margin after a second release (P)
+     - 20 and 150 mV peak
+     - all
+     - 1.62 us (slow, 150 mV)
+     - 0.5 us or more
    * - pd_current_weak, supply current in power-down, PD at 0.8 VDD (P)
      - carrier running
      - fast
-     - 71.0 nA
+     - 71.6 nA
      - 200 nA or less
    * - model_e_fw, model's standing-current error at FW (P)
      - DC sweep, 3 to 10 mV each side
@@ -252,18 +277,38 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - model_wake, model's wake-up time less the transistors' (P)
      - 20 and 150 mV peak
      - tt
-     - 0.19 us
+     - 0.21 us
      - 0 to 0.5 us
    * - model_fw_fast, model's FW mean error less the transistors' (P)
      - 100 mV peak, 500 kHz
      - tt
-     - -0.00004 points (fitted)
+     - -0.00003 points (fitted)
      - within 0.5 points
    * - model_fw_low, model's FW mean error less the transistors' (P)
      - 1 mV peak, 50 kHz
      - tt
      - -0.21 points
      - within 0.5 points
+   * - trim_range_down, fall of the FW gain at 1000 (P)
+     - IN at VCM -+ 150 mV, DC
+     - all
+     - 3.15% (slow)
+     - 3.0% or more
+   * - trim_range_up, rise of the FW gain at 0111 (P)
+     - IN at VCM -+ 150 mV, DC
+     - all
+     - 2.76% (slow)
+     - 2.6% or more
+   * - trim_step, the step farthest from 0.4%, in steps (P)
+     - every pair of neighbouring codes
+     - all
+     - 1.015 (fast)
+     - 0.5 to 1.5
+   * - fw_trimmed, FW mean error after each sample's best code (P)
+     - 150 mV peak, 30 samples
+     - tt
+     - -0.34% to 0.33%
+     - within 0.5%
    * - fw_gain, the mirror bank's FW current gain error (mirror bank)
      - -17 to 17 uA into Z
      - all
@@ -272,7 +317,7 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
 
 The stretch row fw_mean_mismatch is missed. The specification holds the FW
 mean on nominal devices, where it is met at every corner with a margin of
-more than 2.7 points. Section 3.2 gives the spread behind the miss.
+more than 2.6 points. Section 3.2 gives the spread behind the miss.
 
 3.2 Mismatch spread
 -------------------
@@ -448,30 +493,44 @@ slow). The corner crossings and mismatch were not run for these levels.
 
 The outputs are held at VCM while the macro wakes and are released in two
 steps made from the circuit's state. Once the mirror bank's gate and cascode
-lines are sensed at their levels and a delay made from the reference current
-has run, the first step arms the second. Once B, cm3in and cm4in each carry
-at least half their standing current, the holds open and the outputs join
-their settled waveform. The table gives the times from PD falling, read by
-the wakeup bench against a second macro that never powers down, from the
-sign-off run (extracted mirror bank, the other cells from their
-schematics). The wake-up time is the time from which FW stays within 2% of
-the input peak of its settled waveform, and the margin is the time from the
-conveyor's settling to the first step.
+lines are sensed at their levels and a delay timed by the Io chain's own
+current has run, the first step arms the second. Once B, cm3in and cm4in
+each carry at least half their standing current, the holds open and the
+outputs join their settled waveform. The table gives the times from PD
+falling, read by the wakeup bench against a second macro that never powers
+down, from the sign-off run (extracted mirror bank, the other cells from
+their schematics). PD falls at the input's rising zero crossing (phase 0),
+at its positive peak (90) or at its negative peak (270), where the wakeup
+bench runs at 20 and 150 mV and the wakeup_phase bench at 150 mV. The
+wake-up time is the time from which FW stays within 2% of the input peak of
+its settled waveform, and the margin is the time from the conveyor's
+settling to the first step.
 
-==========================  =============  =============  =============
-Figure, 20 / 150 mV peak    slow           tt             fast
-==========================  =============  =============  =============
-Conveyor settled (us)       1.12 / 2.08    1.01 / 0.92    0.83 / 0.76
-First step (us)             2.77 / 2.76    2.34 / 2.33    2.23 / 2.22
-Margin (us)                 1.65 / 0.68    1.34 / 1.41    1.40 / 1.46
-Outputs released (us)       4.02 / 4.23    3.50 / 3.52    3.22 / 3.08
-Wake-up time (us)           4.10 / 4.28    3.58 / 3.57    3.29 / 3.12
-FW above settled (mV)       0.34 / 0.30    0.35 / 0.27    0.36 / 0.24
-Lowest FW - VCM (mV)        -0.32 / -0.09  -1.09 / -0.04  -1.32 / -0.06
-==========================  =============  =============  =============
+================================  =============  =============  =============
+Figure                            slow           tt             fast
+================================  =============  =============  =============
+Conveyor settled, phase 0 (us)    1.19 / 2.65    1.00 / 0.91    0.84 / 0.77
+Conveyor settled, 90 / 270 (us)   3.40 / 2.09    1.99 / 1.68    1.02 / 1.29
+First step (us)                   5.00           4.42           3.78
+Margin, phase 0 (us)              3.80 / 2.34    3.42 / 3.50    2.94 / 3.01
+Margin, 90 / 270 (us)             1.59 / 2.91    2.43 / 2.74    2.76 / 2.49
+Outputs released, phase 0 (us)    6.21 / 6.09    5.53 / 5.41    4.74 / 4.62
+Outputs released, 90 / 270 (us)   5.58 / 6.12    5.38 / 4.61    4.66 / 3.90
+Wake-up time, phase 0 (us)        6.34 / 6.20    5.64 / 5.50    4.84 / 4.70
+Wake-up time, 90 / 270 (us)       5.64 / 6.21    5.42 / 4.67    4.71 / 3.98
+FW above settled (mV)             0.30 / 0.11    0.32 / 0.10    0.35 / 0.18
+FW above settled, 90 / 270 (mV)   0.18 / 0.28    0.29 / 0.31    0.30 / 0.34
+Lowest FW - VCM (mV)              -0.11 / -0.10  -0.97 / -0.07  -1.23 / -0.05
+Lowest FW - VCM, 90 / 270 (mV)    -0.11 / -0.10  -0.06 / -0.08  -0.06 / -0.05
+================================  =============  =============  =============
+
+Rows at phase 0 give 20 / 150 mV peak. Released at the positive peak at
+slow, the conveyor settles last, because the PMOS steering replica's gate
+must first slew about 1 V on the Io chain's current, and the delay that
+runs from that same current keeps the first step 1.59 us behind it.
 
 FW never exceeds its settled waveform by more than 0.4 mV. Before the holds
-open it stays within a few mV of VCM: at most 1.4 mV below while the FW
+open it stays within a few mV of VCM: at most 1.3 mV below while the FW
 cancellation sinks run ahead of the mirrors, and up to about 10 mV above at
 a 150 mV peak while the mirror currents flow through the holds (release
 curve, section 4). A continuous-time envelope filter after the macro
@@ -479,8 +538,7 @@ therefore sees no pulse, and a sampling converter can use the outputs from
 the wake-up time on. A PD pulse during a wake starts the sequence again.
 With PD raised 1 us after a release and released again 2 us later, the
 outputs after the second release meet the same limits as after a single
-release (restart rows at tt, and the design notes, section 3.10, for slow
-and fast).
+release at every corner (restart rows), with a margin of 1.62 us or more.
 
 6. Gain trim
 ============
@@ -556,21 +614,25 @@ mean error with the nominal step, and runs again at that code with the same
 draw.
 
 The table gives the figures of the sign-off run (rows trim_range_down,
-trim_range_up, trim_step and fw_trimmed, whose limits section 3.1 gives).
-The trim search runs at tt only. Figures shown as -- have not been run on
-the circuit described here.
+trim_range_up, trim_step and fw_trimmed, whose limits section 3.1 gives),
+with the mirror bank extracted and the other cells from their schematics.
+The trim search runs at tt only.
 
 =====================================================  ===========  ===========  ===========
 Figure                                                 slow         tt           fast
 =====================================================  ===========  ===========  ===========
-Fall of the gain at 1000, trim_down_pct (%)            --           --           --
-Rise of the gain at 0111, trim_up_pct (%)              --           --           --
-Mean step (%)                                          --           --           --
-Step farthest from 0.4%, trim_step (of 0.4%)           --           --           --
-FW mean error at 0000, mean -+ 3 sigma (%)                          --
-FW mean error at each sample's code, fw_trimmed (%)                 --
-Codes picked                                                        --
+Fall of the gain at 1000, trim_down_pct (%)            3.154        3.203        3.246
+Rise of the gain at 0111, trim_up_pct (%)              2.760        2.803        2.841
+Mean step (%)                                          0.394        0.400        0.406
+Step farthest from 0.4%, trim_step (of 0.4%)           0.986        1.001        1.015
+FW mean error at 0000, mean -+ 3 sigma (%)                          -1.54, 1.24
+FW mean error at each sample's code, fw_trimmed (%)                 -0.34, 0.33
+Codes picked                                                        -2 to +3
 =====================================================  ===========  ===========  ===========
+
+The trimmed spread is set by the rounding to the step: its sigma is 0.112%,
+against 0.4% over the square root of 12, 0.115%. Code 0000 was picked in
+12 of the 30 samples.
 
 6.3 Choosing a code
 -------------------

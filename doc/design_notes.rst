@@ -478,8 +478,9 @@ channel is tm, which keeps it in inversion over the whole ramp (64 um2).
 rel1 now rises 3.8 to 5.0 us after the release.
 
 The table gives the wake-up figures after the mend at each corner, from
-``signoff sim signoff/rectifier.toml wakeup wakeup_phase restart --corner
-CORNER`` (extracted mirror bank, the other cells from their schematics).
+the sign-off run (``signoff run signoff/rectifier.toml`` in ``.ci/run`` on
+a clean clone, extracted mirror bank, the other cells from their
+schematics, TRIM at 0000).
 Phase 0 is the rising zero crossing, 90 the positive peak and 270 the
 negative peak; the restart releases 3 us after a zero crossing.
 
@@ -488,7 +489,7 @@ Figure                               slow         tt           fast
 ===================================  ===========  ===========  ===========
 Conveyor settled, phase 90 (us)      3.40         1.99         1.02
 Step 1, rel1 (us)                    5.00         4.42         3.78
-Margin, 20 / 150 mV, phase 0 (us)    3.80 / 2.35  3.42 / 3.50  2.94 / 3.01
+Margin, 20 / 150 mV, phase 0 (us)    3.80 / 2.34  3.42 / 3.50  2.94 / 3.01
 Margin, 150 mV, phase 90 / 270 (us)  1.59 / 2.91  2.43 / 2.74  2.76 / 2.49
 Margin, restart, 20 / 150 mV (us)    3.77 / 1.62  3.49 / 2.51  3.00 / 2.84
 Wake-up time, worst (us)             6.39         5.67         4.84

@@ -75,7 +75,7 @@ rejection, power-down levels, the model's parameters and the typical curves.
 | wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 5.64 / 5.50 us | 6.34 / 6.20 us | 4.84 / 4.70 us |
 | wake_over, FW above its settled waveform, 20 / 150 mV (project) | wakeup | 10 mV or less | 0.32 / 0.10 mV | 0.30 / 0.11 mV | 0.35 / 0.18 mV |
 | wake_under, lowest FW - VCM, 20 / 150 mV (project) | wakeup | -10 mV or more | -0.97 / -0.07 mV | -0.11 / -0.10 mV | -1.23 / -0.05 mV |
-| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 3.42 / 3.50 us | 3.80 / 2.35 us | 2.94 / 3.01 us |
+| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 3.42 / 3.50 us | 3.80 / 2.34 us | 2.94 / 3.01 us |
 | wake_time_peak, released at the positive / negative peak, 150 mV (project) | wakeup_phase | 10 us or less | 5.42 / 4.67 us | 5.64 / 6.21 us | 4.71 / 3.98 us |
 | wake_over_peak, as wake_over (project) | wakeup_phase | 10 mV or less | 0.29 / 0.31 mV | 0.18 / 0.28 mV | 0.30 / 0.34 mV |
 | wake_under_peak, as wake_under (project) | wakeup_phase | -10 mV or more | -0.06 / -0.08 mV | -0.11 / -0.10 mV | -0.06 / -0.05 mV |
