@@ -637,6 +637,34 @@ and all 30 samples converge without any shunt (same command). The trim
 search starts every sample from a supply ramp with PD high, as the wakeup
 bench does, so it does not depend on that operating point.
 
+4.12 Start-up run stopped halfway up the 1 ms ramp
+--------------------------------------------------
+
+To shorten the sign-off, the start-up bench's largest time step went from
+50 ns to 100 ns, which read the FW mean error at tt 0.006 points from the
+50 ns run. In the next sign-off run the 1 ms ramp at slow stopped at
+0.48 ms with the time step too small at VCM, so the startup row had no
+value and the startup_gate fault could catch nothing (``.ci/run`` on a
+clean clone). The bench now runs with trtol=1, which holds the truncation
+error tighter. The six runs then read -0.16% to -0.23% (``signoff sim
+signoff/rectifier.toml startup --corner tt,slow,fast``). The failed run's
+deck at slow, rerun by ngspice alone, took 130 s with trtol=1 at 100 ns and
+185 s at 50 ns steps, which read -0.228% and -0.222%.
+
+4.13 Benches shortened for the sign-off's cost
+----------------------------------------------
+
+The sign-off had grown to 37 minutes and about 137 core-minutes, and the
+trim adds 60 transients. No row, corner or sample was dropped. The rectify
+bench now measures over the second and third periods and ends at 61 us,
+where means over 20 to 40 us and 60 to 100 us agreed within 0.00001 points
+at tt and 150 mV. The offset bench ends at 5 us and averages over 3 to
+5 us, which read the same as 18 to 20 us to 0.000001 mV on a mismatch
+sample, because the macro starts from its operating point at zero input.
+The trim search runs one period from 10 us after a release at 2 us (section
+8.2). A trim bench run is one DC sweep (section 8.2). README section 1
+gives the time of the sign-off run.
+
 5. Departures from the plan
 ===========================
 

@@ -135,15 +135,15 @@ row and the cells that are not drawn yet. The corner crossings were run
 again with the trim in (`make crossings`); every row is met at every
 crossing at its own level (design notes section 6).
 
-The sign-off, `.ci/run` on a clean clone, took 24.8 minutes and 132
-core-minutes of CPU (user plus system, `/usr/bin/time`) on 8 cores, in the
-run before the start-up bench's last change. The longest parts, in minutes
-of run time summed over their runs, were the rectify bench (39 runs,
-19 minutes), the trim search (60 transients, about 23 minutes), the offset
-bench (90 samples, 17 minutes), the three wake-up benches (wakeup,
-wakeup_phase and restart, 6 runs each, 11 to 12 minutes each), the
-early_release fault (six wake-up runs, 9 minutes) and the startup bench with
-its fault (6 runs each, 6 and 8 minutes).
+The sign-off, `.ci/run` on a clean clone with an empty HOME, took 25.1
+minutes and 133.5 core-minutes of CPU (user plus system, `/usr/bin/time`) on
+8 cores. The longest parts, in minutes of run time summed over their runs
+(each run holds one core), were the trim search (30 samples of two
+transients, 22 minutes), the rectify bench (39 runs, 19 minutes), the
+offset bench (90 samples, 17 minutes), the three wake-up benches (wakeup,
+wakeup_phase and restart, 6 runs each, 10 to 12 minutes each), the
+early_release fault (six wake-up runs, 9 minutes), the startup bench
+(6 runs, 8 minutes) and the model bench (two runs, 7 minutes).
 
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
