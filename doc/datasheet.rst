@@ -654,12 +654,12 @@ within half a step (0.2%) of one.
 The code must come from the mean itself and not from a gain read as the
 slope between two DC inputs. The FW mean holds the standing-current
 residue, a level at FW that does not follow the input, which a slope leaves
-out. Under mismatch its sigma is 17.5 nA at FW (design notes, section 3.5),
-or 0.18% of the mean at 150 mV, nearly half a step. The review record (T1)
+out. Under mismatch its sigma is 19.3 nA at FW (design notes, section 3.5),
+or 0.20% of the mean at 150 mV, half a step. The review record (T1)
 estimates that a code read from a slope would widen the trimmed spread to
 about 0.65% at 3 sigma, against the 0.5% of the fw_trimmed row. Because the
 residue is a fixed level, its share of the mean grows as the input falls (a
-sigma of 0.175 mV against a mean of 12.7 mV at 20 mV), so a code picked at
+sigma of 0.19 mV against a mean of 12.7 mV at 20 mV), so a code picked at
 one level takes out the residue exactly only at that level. The code should
 be picked at the level at which the channel's accuracy matters.
 
@@ -875,14 +875,15 @@ signoff/rectifier.toml`` runs every row of section 3.1 at its corners on
 the macro with the mirror bank extracted.
 
 Each row is judged at tt, slow and fast unless it names fewer. The offset
-rows and fw_mean_mismatch run 30 mismatch samples with fixed seeds. The eight corner crossings
-that the specification's ranges allow (slow process at high supply, fast
-process at low supply, the skewed processes at both temperatures, and
-passives against transistors) were run once with ``make crossings``, before
-the model, wake_time and wake-up sequence rows existed, and were not run
-again for the wake-up sequence or the PD input. Every row was met at every crossing
-except the stretch lobe_match at ff_res_high with a 20 mV input, -0.58%
-(design notes, section 6).
+rows and fw_mean_mismatch run 30 mismatch samples with fixed seeds, and so
+does the trim search. The eight corner crossings that the specification's
+ranges allow (slow process at high supply, fast process at low supply, the
+skewed processes at both temperatures, and passives against transistors)
+were run with ``make crossings`` on the present circuit, TRIM at 0000, for
+the shortest bench of each block. Every row was met at every crossing at its
+own level. The stretch lobe_match, written for 150 mV, misses with a 20 mV
+input at ff_res_high (-0.64%) and slow_high (-0.53%) (design notes, section
+6). The wake-up, trim and PD-level benches were not run at the crossings.
 
 The planted faults below are patches that signoff applies to a copy of the
 project. Each is caught by the check named.
@@ -904,5 +905,5 @@ T_WAKE, HP and HN swapped, no PD hold) are applied to copies by
 model's tests.
 
 ``signoff/pending`` lists what is still open, and CI prints it. It holds
-the stretch row fw_mean_mismatch, missed at -6.02% to 6.12% against 3% (section 3.2),
-and the cells that are not drawn yet.
+the stretch row fw_mean_mismatch, missed at -5.88% to 5.49% against 3%
+(section 3.2), and the cells that are not drawn yet.

@@ -393,7 +393,8 @@ holds, is 1.24 to 1.53 us except at slow and 150 mV, where X returns within
 0.36 us after the first step. FW is not disturbed there, because the
 outputs stay held until B, cm3in and cm4in are sensed at their levels, but
 the delay of the first step does not cover the conveyor after a wake cut
-short at that corner. The tt restart rows are judged in the sign-off run.
+short at that corner. The mend of section 3.14 covers it, and the restart
+rows, restart_margin among them, are now judged at every corner.
 
 3.11 Step-2 sense nodes slowed by their own inverse
 ---------------------------------------------------
@@ -679,14 +680,14 @@ architecture and budgets) in the ways below. None eases a limit.
   8 Io. The extra branches are its own two Io diodes, from which every Io
   source and sink is mirrored so that each cancellation matches the standing
   current that it cancels inside the bank, their reference, and two cascode
-  lines for the wide-swing mirrors. The macro draws 81.4 uA at tt with a
+  lines for the wide-swing mirrors. The macro draws 84.2 uA at tt with a
   150 mV peak input, against 120 uA (``signoff run
   signoff/rectifier.toml``, extracted mirror bank).
-- The standing-current residue at FW has a sigma of 17.5 nA under mismatch
-  (residue bench, 30 samples at tt, extracted mirror bank), or 0.175 mV at
+- The standing-current residue at FW has a sigma of 19.3 nA under mismatch
+  (residue bench, 30 samples at tt, extracted mirror bank), or 0.19 mV at
   FW, where the offset budget (section 4.3) allowed 0.1 mV. The offset row
-  is met with a mean plus three sigma of 2.44 mV over its 30 samples at tt,
-  and the project row offset_extremes with 2.46 mV at slow and 2.43 mV at
+  is met with a mean plus three sigma of 2.09 mV over its 30 samples at tt,
+  and the project row offset_extremes with 2.09 mV at slow and 2.10 mV at
   fast (``signoff run signoff/rectifier.toml``, extracted mirror bank).
 - The conveyor's output and copy cascodes sit on two lines made inside the
   cell, one diode drop from each rail, rather than on nc and pc, because the

@@ -325,4 +325,4 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
      - The rectify, offset, startup and trim search benches were shortened
        without dropping a row, corner or sample, and the README names the
        longest runs.
-     - the time of ``.ci/run`` on a clean clone (README, section 4)
+     - the time of ``.ci/run`` on a clean clone (README, section 1)

@@ -216,7 +216,7 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the model's tests, the trim picker's tests, and a read of each configuration |
 | `make layout` | draws the mirror bank to build/gds/mirror_bank.gds, checking the latch-up reach as it draws (the wide-line spacing is judged by the kit's DRC deck that signoff runs) |
 | `make signoff` | `signoff run` whole on each configuration in signoff/ |
-| `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 9 minutes) |
+| `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 15 minutes) |
 | `make curves` | the datasheet's curves and model sweeps at tt, outside CI (the model sweep alone took 9 minutes) |
 | `make model-params` | the model bench at tt, slow and fast at 20 and 150 mV, and the trim bench at each corner, and the per-corner parameter files, outside CI (about 15 minutes) |
 | `make demo` | the rectify bench at tt and 100 mV peak, plotted to doc/plots/rectify_tt.png |
