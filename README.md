@@ -110,7 +110,9 @@ model's tests (`tests/run_model_breaks.sh`, outside CI).
 The FW gain trim (TRIM3 to TRIM0) moves the FW gain in mean steps of 0.394%
 to 0.406%, over at least -3.15% to +2.76% at every corner, and over 30 mismatch samples
 at tt it takes the FW mean error at 150 mV from -1.54% to 1.24% untrimmed to
--0.34% to 0.33% with each sample's best code (datasheet section 6). Tied to
+-0.34% to 0.33% with each sample's best code (the sign-off run, with the
+mirror bank extracted and the other cells from their schematics; datasheet
+section 6). Tied to
 VSS, TRIM gives the untrimmed macro, which every other row judges.
 
 The stretch row fw_mean_mismatch is missed. At 20 mV the FW mean is
