@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := bias ccii mirror_bank resistor_bank
 DEMO     := build/demo
 
-.PHONY: all check cases rules model trim model-params layout crossings demo curves signoff clean
+.PHONY: all check cases rules centroids model trim model-params layout crossings demo curves signoff clean
 
 all: check
 
@@ -17,7 +17,7 @@ all: check
 # Tests
 # ----------------------------------------------------------------------
 
-check: cases rules model trim
+check: cases rules centroids model trim
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 cases:
@@ -32,18 +32,35 @@ model:
 trim:
 	$(PYTHON) tests/run_trim.py
 
+# Every matched group of the mirror bank has its centroid on its
+# family's, as placed by the layout script.
+centroids:
+	mkdir -p build/tmp/centroids
+	TMPDIR=$(abspath build/tmp/centroids) $(KLAYOUT) layout/mirror_bank.py --centroids
+
 # ----------------------------------------------------------------------
-# Layout of the mirror bank
+# Layout of the leaves
 # ----------------------------------------------------------------------
 
-layout: build/gds/mirror_bank.gds
+LEAF_SCRIPTS := $(filter $(CELLS:%=layout/%.py),$(wildcard layout/*.py))
+LEAF_GDS     := $(LEAF_SCRIPTS:layout/%.py=build/gds/%.gds)
+
+layout: $(LEAF_GDS) build/gds/rectifier.gds build/cdl/rectifier.cdl
 
 # The kit's PCell library writes and deletes a file of a fixed name in the
-# temporary folder, so two builds at once (two faults) race unless each has
-# a folder of its own.
-build/gds/mirror_bank.gds: layout/mirror_bank.py layout/rules.py netlist/mirror_bank.spice
-	mkdir -p build/gds build/tmp
-	TMPDIR=$(abspath build/tmp) $(KLAYOUT) layout/mirror_bank.py $@
+# temporary folder, so two builds at once (two faults, two leaves) race
+# unless each has a folder of its own.
+build/gds/%.gds: layout/%.py layout/draw.py layout/rules.py netlist/%.spice
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) layout/$*.py $@
+
+# The top cell places the four leaves and writes its LEF beside it
+build/gds/rectifier.gds build/lef/rectifier.lef &: layout/rectifier.py layout/draw.py $(LEAF_GDS)
+	mkdir -p build/gds build/lef
+	$(KLAYOUT) layout/rectifier.py build/gds/rectifier.gds build/lef/rectifier.lef
+
+build/cdl/rectifier.cdl: scripts/cdl.py $(CELLS:%=netlist/%.spice) netlist/rectifier.spice
+	$(PYTHON) scripts/cdl.py $@
 
 doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
 	$(KLAYOUT) scripts/plot_layout.py $< $@

@@ -43,7 +43,7 @@ cfw   fw    0     1p
 
 * The sweep starts past -16 uA, because the first point comes from the
 * operating point alone and read 0.4% off the line of the others.
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .control
 save i(vz) i(vfw) i(vhp) i(vhn)
 dc iz -17u 17u 0.1u

@@ -20,7 +20,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 save v(vdd) v(xdut.xcore.nb) v(xdut.xcore.pb) v(xdut.xcore.nc) v(xdut.xcore.pc)
 save v(xdut.xcore.xccii.bn1) v(xdut.xcore.xccii.tp1)

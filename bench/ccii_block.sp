@@ -24,7 +24,7 @@ chp    hp    0     1p
 chn    hn    0     1p
 cfw    fw    0     1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ----------------------------------------------------------------------
 * Gains at 10 mHz, IN at the common mode

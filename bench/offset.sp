@@ -19,7 +19,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 save v(fw) v(vcm)
 tran 10n 5u 0 50n

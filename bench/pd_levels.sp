@@ -42,7 +42,7 @@ cfw   fw    0     1p
 * With the default trtol, ngspice met the edge of en (about 0.1 us) with
 * steps of 0.14 to 1 us and stopped there with a time step too small (tt).
 * trtol=1 shortens the steps as the edge starts.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 .control
 save v(pd) v(xdut.xcore.en) v(xdut.xcore.enb) i(vdd) @n.xdut.xcore.xbias.xmref1.nsg13_hv_nmos[ids]
 tran 100n $&tstop 0 1u

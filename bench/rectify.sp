@@ -21,7 +21,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 save v(fw) v(hp) v(hn) v(vcm) i(vdd)
 tran 10n 61u 0 20n

@@ -28,7 +28,7 @@ cfw   fw    0     1p
 * The 1 ms ramp runs at steps of up to 100 ns. With the default trtol the
 * run at slow stopped halfway up the ramp with the time step too small at
 * VCM, so the truncation error is held tighter.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 .control
 save v(fw) v(vcm)
 tran 20n $&tstop 0 100n

@@ -73,7 +73,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 save v(fw) v(vcm)
 tran 10n {stop + 1:g}u 0 20n

@@ -28,7 +28,7 @@ chpr  hpr   0     1p
 chnr  hnr   0     1p
 cfwr  fwr   0     1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .include bench/measure/wakeup.inc
 
 * release sequence: step 1 against the conveyor's settling, then step 2

@@ -4,14 +4,15 @@
 # Mirror bank layout from the kit's PCells
 # ----------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
 import pya
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import draw  # noqa: E402
 import rules  # noqa: E402
+from draw import length, snap  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Unit sizes
@@ -24,11 +25,12 @@ import rules  # noqa: E402
 UNITS = {
     # unit              kind      w        l      ng
     "n_mirror":       ("nmos",     4.0,    8.0,     1),
-    "n_mirror_cas":   ("nmos",    16.0,    2.0,     1),
-    "n_upper_cas":    ("nmos",    16.0,    1.0,     1),
+    "n_mirror_cas":   ("nmos",    16.0,    2.0,     2),
+    "n_upper_cas":    ("nmos",    16.0,    1.0,     2),
     "p_mirror":       ("pmos",     8.0,    4.0,     1),
     "p_mirror_cas":   ("pmos",    16.0,    2.0,     1),
     "n_io":           ("nmos",     4.0,   16.0,     1),
+    "n_io_pair":      ("nmos",     4.0,   16.0,     2),
     "n_io_cas":       ("nmos",     4.0,    1.0,     1),
     "n_io_upper":     ("nmos",     4.0,    1.0,     1),
     "p_io":           ("pmos",     4.0,    8.0,     1),
@@ -50,7 +52,7 @@ UNITS = {
     "p_half_ref":     ("pmos",     4.0,    4.0,     1),
     "n_quarter_io":   ("nmos",     1.0,   16.0,     1),
     "p_quarter_io":   ("pmos",     1.0,    8.0,     1),
-    "p_double_mirror": ("pmos",   16.0,    4.0,     1),
+    "p_double_mirror": ("pmos",   16.0,    4.0,     2),
     "n_double_mirror": ("nmos",    8.0,    8.0,     1),
     "timer_cap":      ("nmos",     8.0,    8.0,     1),
     "out_hold_n":     ("nmos",     4.0,    0.45,    1),
@@ -63,15 +65,16 @@ UNITS = {
 # Devices and nets
 # ----------------------------------------------------------------------
 
-PORTS = ["VDD", "VSS", "VCM", "Z", "HP", "HN", "FW", "nb", "pb", "nc", "pc", "en", "enb"]
+# Left to right in the spine: the enables, VSS as a shield, the supplies
+# and signals, then the bias lines. Z lies between VDD and VCM, so both
+# its neighbours are quiet. Every other net that leaves its band rises on
+# Metal3 over the bands.
+# Nets that swing rail to rail: the wake-up sequence. Their risers keep
+# LOGIC_CLEAR from every line's.
+LOGIC = {"rel1", "rel1b", "hold", "holdn", "snio", "sncas", "spio", "spcas", "tm", "sb", "scm3", "scm4",
+         "niook", "ncasok", "linesb", "tmb", "rel1_p", "cm4ok", "line1", "line2", "line3", "set1", "set2"}
 
-# Nets that swing rail to rail: the power-down enables and the wake-up
-# sequence. Their spine columns stand apart from every line, beyond VSS.
-# A sense node never has its own inverse beside it, which would slow it
-# by the Miller effect.
-LOGIC = ["en", "enb", "rel1", "rel1b", "hold", "holdn",
-         "snio", "sncas", "spio", "spcas", "tm", "sb", "scm3", "scm4",
-         "niook", "ncasok", "linesb", "tmb", "rel1_p", "cm4ok", "line1", "line2", "line3", "set1", "set2"]
+PORTS = ["en", "enb", "VSS", "VDD", "Z", "VCM", "HP", "HN", "FW", "nb", "pb", "nc", "pc"]
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -83,12 +86,12 @@ DEVICES = {
     "xprepnc":     ("p_io_cas",      "sn",       "pc",    "prepn_m"),
     "xrepn":       ("replica_n",     "sn",       "sn",    "VCM"),
     "xrepp":       ("replica_p",     "sp",       "sp",    "VCM"),
-    "xrepps":      ("n_io",          "sp",       "nio",   "VSS"),
+    "xrepps":      ("n_io_pair",     "sp",       "nio",   "VSS"),
     "xpref":       ("p_ref",         "pref_m",   "pb",    "VDD"),
     "xprefc":      ("p_ref_cas",     "nio",      "pc",    "pref_m"),
-    "xnio":        ("n_io",          "nio_m",    "nio",   "VSS"),
+    "xnio":        ("n_io_pair",     "nio_m",    "nio",   "VSS"),
     "xnioc":       ("n_io_cas",      "nio",      "nc",    "nio_m"),
-    "xnpio":       ("n_io",          "npio_m",   "nio",   "VSS"),
+    "xnpio":       ("n_io_pair",     "npio_m",   "nio",   "VSS"),
     "xnpioc":      ("n_io_cas",      "pio",      "nc",    "npio_m"),
     "xpio":        ("p_io",          "pio_m",    "pio",   "VDD"),
     "xpioc":       ("p_io_cas",      "pio",      "pc",    "pio_m"),
@@ -100,14 +103,14 @@ DEVICES = {
     "xpcasd":      ("weak_diode_p",  "pcas",     "pcas",  "VDD"),
     "xpa":         ("p_io",          "pa_m",     "pio",   "VDD"),
     "xpac":        ("p_io_cas",      "a",        "pc",    "pa_m"),
-    "xnb":         ("n_io",          "nb_m",     "nio",   "VSS"),
+    "xnb":         ("n_io_pair",     "nb_m",     "nio",   "VSS"),
     "xnbc":        ("n_io_cas",      "nb_t",     "nc",    "nb_m"),
     "xnbt":        ("n_io_upper",    "b",        "VCM",   "nb_t"),
-    "xnhp":        ("n_io",          "nhp_m",    "nio",   "VSS"),
+    "xnhp":        ("n_io_pair",     "nhp_m",    "nio",   "VSS"),
     "xnhpc":       ("n_io_cas",      "HP",       "nc",    "nhp_m"),
-    "xnfw1":       ("n_io",          "nfw1_m",   "nio",   "VSS"),
+    "xnfw1":       ("n_io_pair",     "nfw1_m",   "nio",   "VSS"),
     "xnfw1c":      ("n_io_cas",      "FW",       "nc",    "nfw1_m"),
-    "xnfw2":       ("n_io",          "nfw2_m",   "nio",   "VSS"),
+    "xnfw2":       ("n_io_pair",     "nfw2_m",   "nio",   "VSS"),
     "xnfw2c":      ("n_io_cas",      "FW",       "nc",    "nfw2_m"),
     "xphn":        ("p_io",          "phn_m",    "pio",   "VDD"),
     "xphnc":       ("p_io_cas",      "HN",       "pc",    "phn_m"),
@@ -241,22 +244,24 @@ P_MIRROR = interleaved(units("xcm3in"), units("xcm3hp"), units("xcm3fw"),
 P_MIRROR_CAS = interleaved(units("xcm3inc"), units("xcm3hpc"), units("xcm3fwc"),
                            units("xcm2inc"), units("xcm2fwc"), units("xcm2outc"))
 
-# Single units pair off symmetric about the middle of the row. A slot of
-# None is a dummy: over xrepps, which has no cascode, and in the last slot
-# of each Io row.
-N_IO = ["xrepps", "xnfw1", "xnhp", "xnio", "xnpio", "xnb", "xnfw2", None]
-N_IO_CAS = [None, "xnfw1c", "xnhpc", "xnioc", "xnpioc", "xnbc", "xnfw2c", None]
+# Every N Io unit is drawn as two halves, the 2Io at FW as four, placed
+# point-symmetric about the middle of the three rows, so every output
+# has its centroid on the reference's.
+N_IO = ["xnb.1", "xnhp.1", "xnfw1.1", "xnio.1",
+        "xnfw1.2", "xnpio.1", "xnpio.2", "xnfw2.2",
+        "xnio.2", "xnfw2.1", "xnhp.2", "xnb.2"]
+N_IO_CAS = ["xnbc", "xnhpc", "xnfw1c", "xnioc", "xnpioc", "xnfw2c"]
 P_IO = ["xprepn", "xpa", "xpio", "xphn", None]
 P_IO_CAS = ["xprepnc", "xpac", "xpioc", "xphnc", None]
+HALVES = ("xnio", "xnpio", "xnb", "xnhp", "xnfw1", "xnfw2")
 
-N_MISC = units("xcm1outt") + ["xnbt", "xncasd", "xsteern", "xnpcas", "xnpcasc"]
-P_MISC = ["xsteerp", "xpcasd", "xpref", "xprefc", "xpncas", "xpncasc"]
+N_MISC = ["xrepps"] + units("xcm1outt") + ["xnbt", "xncasd", "xnpcas", "xnpcasc"]
+P_MISC = ["xpcasd", "xpref", "xprefc", "xpncas", "xpncasc"]
 
 # Wake-up devices. The sense bands hold the devices gated by bias lines
 # and mirror gates, the switch bands those that join a line or an output
-# to a rail, and the logic bands the rest. Every enable therefore runs as
-# a gate track of a switch or logic band only, between the band's devices
-# and the next band's tap, never beside a line.
+# to a rail, and the logic bands the rest. Every enable runs as a gate
+# track of a switch or logic band only, never beside a line.
 N_SENSE = ["xscm4", "xsbn", "xscm3n", "xsnio", "xsncas", "xspion", "xspcasn"]
 P_SENSE = ["xscm4p", "xsb", "xscm3", "xsniop", "xsncasp", "xspio", "xspcas", "xtmsrc"]
 N_SWITCH = ["xoffnio", "xoffncas", "xoffsp", "xoffa", "xoffcm4in",
@@ -270,33 +275,43 @@ P_LOGIC = ["xscm4r", "xcm4okp", "xsetp1", "xsetp2", "xsetp3", "xholdbp",
            "xsnior", "xsncasr", "xniop", "xncasp", "xlinep1", "xlinep2", "xlinep3", "xlinep4",
            "xtmp", "xrelp1", "xrelp2", "xrelbp"]
 
-# Rows from the bottom up, NMOS first, then PMOS in one NWell. A row
-# wider than MAX_ROW_WIDTH is folded into equal rows, which keeps each
-# group's centroid at the middle because every order above is
-# symmetric end to end.
+# Bands from the bottom up, NMOS first, then PMOS in one NWell. Each band
+# holds one or more segments side by side, a segment with a dummy unit
+# getting a dummy at both ends. A one-segment band wider than
+# MAX_ROW_WIDTH is folded into equal bands, which keeps each group's
+# centroid at the middle because every order above is symmetric end to
+# end. The steering devices sit between dummies of their own kind.
 ROWS = [
-    # row             kind    dummies          devices
-    ("n_mirror",      "nmos", "n_mirror",      N_MIRROR),
-    ("n_mirror_cas",  "nmos", "n_mirror_cas",  N_MIRROR_CAS),
-    ("n_io",          "nmos", "n_io",          N_IO),
-    ("n_io_cas",      "nmos", "n_io_cas",      N_IO_CAS),
-    ("n_misc",        "nmos", None,            N_MISC),
-    ("n_replica",     "nmos", "replica_n",     ["xrepn"]),
-    ("n_switch",      "nmos", None,            N_SWITCH),
-    ("n_logic",       "nmos", None,            N_LOGIC),
-    ("n_sense",       "nmos", None,            N_SENSE),
-    ("p_sense",       "pmos", None,            P_SENSE),
-    ("p_logic",       "pmos", None,            P_LOGIC),
-    ("p_switch",      "pmos", None,            P_SWITCH),
-    ("p_replica",     "pmos", "replica_p",     ["xrepp"]),
-    ("p_misc",        "pmos", None,            P_MISC),
-    ("p_io_cas",      "pmos", "p_io_cas",      P_IO_CAS),
-    ("p_io",          "pmos", "p_io",          P_IO),
-    ("p_mirror",      "pmos", "p_mirror",      P_MIRROR),
-    ("p_mirror_cas",  "pmos", "p_mirror_cas",  P_MIRROR_CAS),
+    # band            kind    segments: (dummy unit, devices)
+    ("n_mirror",      "nmos", [("n_mirror", N_MIRROR)]),
+    ("n_mirror_cas",  "nmos", [("n_mirror_cas", N_MIRROR_CAS)]),
+    ("n_io",          "nmos", [("n_io_pair", N_IO)]),
+    ("n_misc",        "nmos", [("n_io_cas", N_IO_CAS), (None, N_MISC), ("steer_n", ["xsteern"])]),
+    ("n_replica",     "nmos", [("replica_n", ["xrepn"])]),
+    ("n_switch",      "nmos", [(None, N_SWITCH)]),
+    ("n_logic",       "nmos", [(None, N_LOGIC)]),
+    ("n_sense",       "nmos", [(None, N_SENSE)]),
+    ("p_sense",       "pmos", [(None, P_SENSE)]),
+    ("p_logic",       "pmos", [(None, P_LOGIC)]),
+    ("p_switch",      "pmos", [(None, P_SWITCH)]),
+    ("p_replica",     "pmos", [("replica_p", ["xrepp"]), ("steer_p", ["xsteerp"]), (None, P_MISC)]),
+    ("p_io",          "pmos", [("p_io", P_IO), ("p_io_cas", P_IO_CAS)]),
+    ("p_mirror",      "pmos", [("p_mirror", P_MIRROR)]),
+    ("p_mirror_cas",  "pmos", [("p_mirror_cas", P_MIRROR_CAS)]),
 ]
 
-MAX_ROW_WIDTH = 110.0
+MAX_ROW_WIDTH = 122.0
+
+# Matched families for the centroid check: every group of units in one
+# family has its centroid on the family's, within CENTROID_TOLERANCE.
+FAMILIES = {
+    "N mirror": N_MIRROR,
+    "N mirror cascode": N_MIRROR_CAS,
+    "P mirror": P_MIRROR,
+    "P mirror cascode": P_MIRROR_CAS,
+    "N Io": N_IO,
+}
+CENTROID_TOLERANCE = 1.0
 
 # The replicas are drawn as equal devices in parallel, as few as fit a row
 SPLIT = ("xrepn", "xrepp")
@@ -305,21 +320,6 @@ SPLIT = ("xrepn", "xrepp")
 # Drawing rules, um
 # ----------------------------------------------------------------------
 
-LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "Via1":        (19, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "Metal3.pin":  (30, 2),
-    "NWell":       (31, 0),
-    "ThickGateOx": (44, 0),
-}
-
-GRID = 0.005
 CONT = 0.16
 CONT_METAL = 0.05           # Metal1 endcap over a contact
 VIA = 0.19
@@ -329,9 +329,11 @@ BAR_CONT = 0.12             # bar edge to its contacts
 BAR_METAL = 0.26
 METAL1_SPACE = 0.18
 STRAP = 0.26                # Metal1 from a terminal to its track
-TRACK = 0.30                # Metal2 tracks and Metal3 spine columns
+TRACK = 0.30                # Metal2 tracks, Metal3 risers and spine columns
 TRACK_PITCH = 0.56
-SPINE_PITCH = 0.60
+TRACK_GAP = 0.60            # end to end of two tracks in one row
+SPINE_PITCH = 0.60          # spine columns and risers
+LOGIC_CLEAR = 3.0           # a logic riser to a line's
 CHANNEL_CLEAR = 0.45        # tap or gate bar to the nearest track centre
 DEVICE_CLEAR = 0.60         # top track centre to the devices' Activ
 MIN_CHANNEL = 1.30          # tap Activ to device Activ, for ThickGateOx
@@ -344,75 +346,12 @@ NWELL_MARGIN = 0.6
 SPINE_CLEAR = 1.5           # tap ends to the nearest spine column
 PORT_DROP = 2.0             # port columns reach this far below the bands
 MIN_TRACK = 1.0
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def length(value):
-    return f"{snap(value):g}u"
+RING = 0.5                  # substrate tie ring, width
+RING_CLEAR = 1.5            # ring to the NWell and to the nearest column
 
 
 def divisors(count):
     return [rows for rows in range(1, count + 1) if count % rows == 0]
-
-
-# ----------------------------------------------------------------------
-# Layout helpers
-# ----------------------------------------------------------------------
-
-class Drawing:
-    def __init__(self):
-        kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-        sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.library = pya.Library.library_by_name("SG13_dev")
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("mirror_bank")
-        self.cells = {}
-        self.parts = {}
-
-    def layer(self, name):
-        number, datatype = LAYERS[name]
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            if info.layer == number and info.datatype == datatype:
-                return index
-        return self.layout.layer(number, datatype)
-
-    def box(self, name, left, bottom, right, top):
-        self.top.shapes(self.layer(name)).insert(pya.DBox(snap(left), snap(bottom), snap(right), snap(top)))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, name, text, x, y):
-        self.top.shapes(self.layer(name)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-    def pcell(self, name, **params):
-        # Variants are made one at a time and kept: the kit's PCells
-        # misdraw when several are created at once.
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            declaration = self.library.layout().pcell_declaration(name)
-            index = self.layout.add_pcell_variant(self.library, declaration.id(), params)
-            self.cells[key] = self.layout.cell(index)
-        return self.cells[key]
-
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-
-    def shapes_of(self, cell, name):
-        found = []
-        iterator = cell.begin_shapes_rec(self.layer(name))
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if not shape.is_text():
-                found.append(shape.bbox().transformed(iterator.trans()).to_dtype(self.layout.dbu))
-            iterator.next()
-        return found
 
 
 # ----------------------------------------------------------------------
@@ -438,8 +377,7 @@ class Device:
         if len(self.columns) != ng + 1 or len(self.fingers) != ng:
             raise ValueError(f"{name}: the PCell drew {len(self.columns)} contact columns and "
                              f"{len(self.fingers)} gates for {ng} fingers")
-        self.x = 0.0
-        self.y = 0.0
+        self.x = self.y = 0.0
 
     @property
     def dummy(self):
@@ -448,6 +386,14 @@ class Device:
     @property
     def column_top(self):
         return self.y + max(top for _, top in self.columns)
+
+    @property
+    def bar_x(self):
+        return (self.fingers[0][0] + self.fingers[-1][1]) / 2
+
+    @property
+    def centre(self):
+        return (self.x + self.activ.center().x, self.y + self.activ.center().y)
 
     def terminals(self):
         # the PCells start with a source column and alternate
@@ -491,7 +437,7 @@ def make_device(drawing, name):
 
 def make_dummy(drawing, unit, number):
     kind, w, l, ng = UNITS[unit]
-    if unit in (DEVICES[name][0] for name in SPLIT):
+    if unit in (DEVICES[name][0] for name in SPLIT + HALVES):
         w, ng = w / ng, 1
     rail = RAIL[kind]
     return Device(drawing, f"dummy{number}", kind, w, l, ng, (rail, rail, rail))
@@ -510,12 +456,8 @@ def split_parts(drawing, name):
 
 def folded(drawing, dummy_unit, slots):
     # fewest equal rows that each fit MAX_ROW_WIDTH
-    widths = []
-    for slot in slots:
-        if slot is None:
-            widths.append(make_dummy(drawing, dummy_unit, 0).bbox.width())
-        else:
-            widths.append(make_device(drawing, slot).bbox.width())
+    widths = [make_device(drawing, slot).bbox.width() if slot else make_dummy(drawing, dummy_unit, 0).bbox.width()
+              for slot in slots]
     ends = 2 * make_dummy(drawing, dummy_unit, 0).bbox.width() if dummy_unit else 0.0
     for rows in divisors(len(slots)):
         size = len(slots) // rows
@@ -531,67 +473,74 @@ def folded(drawing, dummy_unit, slots):
 # and drains, the devices on one baseline, a poly bar over each device's
 # gates, and Metal2 tracks for the gates. Metal1 straps run from every
 # terminal to its track, and rail terminals strap straight to the tap.
+# Tracks that do not meet in x share a row.
 
 class Track:
-    def __init__(self, net, y):
-        self.net = net
-        self.y = y
-        self.vias = []
+    def __init__(self, net, y=None):
+        self.net, self.y, self.vias = net, y, []
+        self.left = self.right = None
 
 
 class Band:
-    def __init__(self, drawing, name, kind, dummy_unit, slots, y0):
+    def __init__(self, drawing, name, kind, segments, y0):
         self.drawing = drawing
         self.name = name
         self.kind = kind
         self.rail = RAIL[kind]
-        ends = [None] if dummy_unit else []
         self.devices = []
-        for slot in ends + slots + ends:
-            if slot is None:
-                self.devices.append(make_dummy(drawing, dummy_unit, len(self.devices)))
-            else:
-                self.devices.append(make_device(drawing, slot))
+        for dummy_unit, slots in segments:
+            ends = [None] if dummy_unit else []
+            for slot in ends + slots + ends:
+                if slot is None:
+                    self.devices.append(make_dummy(drawing, dummy_unit, len(self.devices)))
+                else:
+                    self.devices.append(make_device(drawing, slot))
 
         # side by side, bounding boxes touching
         cursor = 0.0
         for device in self.devices:
             device.x = cursor - device.bbox.left
             cursor += device.bbox.width()
-        self.right = cursor
-        self.tap_right = cursor
+        self.right = self.tap_right = cursor
+        self.y0 = y0
 
-        # tap, then source and drain tracks
-        self.taps = [(y0, y0 + TAP_LENGTH[kind])]
-        nets = []
+        self.sd_tracks = {}
+        self.gate_tracks = {}
         for device in self.devices:
-            for _, net in device.terminals():
-                if net != self.rail and net not in nets:
-                    nets.append(net)
-        first = self.taps[0][1] + CHANNEL_CLEAR
-        self.sd_tracks = {net: Track(net, first + index * TRACK_PITCH) for index, net in enumerate(nets)}
-        self.base = snap(max(first + (len(nets) - 1) * TRACK_PITCH + DEVICE_CLEAR,
-                             self.taps[0][1] + MIN_CHANNEL))
+            for x, net in device.terminals():
+                if net != self.rail:
+                    self.sd_tracks.setdefault(net, Track(net)).vias.append(x)
+            if not device.dummy:
+                self.gate_tracks.setdefault(device.gate, Track(device.gate)).vias.append(device.x + device.bar_x)
+
+    def tracks(self):
+        return list(self.sd_tracks.values()) + list(self.gate_tracks.values())
+
+    def place(self):
+        # rows of tracks, then the devices between them
+        tap_top = self.y0 + TAP_LENGTH[self.kind]
+        self.taps = [(self.y0, tap_top)]
+        sd_rows = pack(self.sd_tracks.values())
+        first = tap_top + CHANNEL_CLEAR
+        for row, tracks in enumerate(sd_rows):
+            for track in tracks:
+                track.y = first + row * TRACK_PITCH
+        self.base = snap(max(first + (len(sd_rows) - 1) * TRACK_PITCH + DEVICE_CLEAR, tap_top + MIN_CHANNEL))
         for device in self.devices:
             device.y = self.base - device.activ.bottom
 
-        # gate tracks over the highest bar
         self.bar_top = max(device.bar()[0].top for device in self.devices)
-        nets = []
-        for device in self.devices:
-            if not device.dummy and device.gate not in nets:
-                nets.append(device.gate)
+        gate_rows = pack(self.gate_tracks.values())
         first = self.bar_top + CHANNEL_CLEAR
-        self.gate_tracks = {net: Track(net, first + index * TRACK_PITCH) for index, net in enumerate(nets)}
-        self.top = first + max(len(nets) - 1, 0) * TRACK_PITCH + BAND_CLEAR
+        for row, tracks in enumerate(gate_rows):
+            for track in tracks:
+                track.y = first + row * TRACK_PITCH
+        self.top = first + max(len(gate_rows) - 1, 0) * TRACK_PITCH + BAND_CLEAR
 
     def close(self):
         # a second tap over the last band of a kind
         self.taps.append((self.top, self.top + TAP_LENGTH[self.kind]))
         self.top = self.taps[-1][1] + BAND_CLEAR
-
-    def tracks(self):
-        return list(self.sd_tracks.values()) + list(self.gate_tracks.values())
 
     def draw(self):
         drawing = self.drawing
@@ -612,7 +561,6 @@ class Band:
                     track = self.sd_tracks[net]
                     drawing.box("Metal1", x - STRAP / 2, track.y - TRACK / 2, x + STRAP / 2, self.base)
                     drawing.square("Via1", x, track.y, VIA)
-                    track.vias.append(x)
                 if device.dummy:
                     drawing.box("Metal1", x - CONT / 2, device.column_top - 0.1, x + CONT / 2, metal.bottom + 0.1)
 
@@ -622,7 +570,6 @@ class Band:
                 x = poly.center().x
                 drawing.box("Metal1", x - STRAP / 2, metal.bottom, x + STRAP / 2, track.y + TRACK / 2)
                 drawing.square("Via1", x, track.y, VIA)
-                track.vias.append(x)
 
         # thick gate oxide over the whole row
         bottom = min(device.y + device.bbox.bottom for device in self.devices)
@@ -637,12 +584,25 @@ class Band:
         drawing.place(cell, -TAP_OVERHANG, bottom)
         metal = max(drawing.shapes_of(cell, "Metal1"), key=lambda box: box.area())
         track = Track(self.rail, bottom + metal.center().y)
-        x = -TAP_OVERHANG + metal.left + 0.3
-        while x < -TAP_OVERHANG + metal.right - 0.3:
+        track.vias = [-TAP_OVERHANG + metal.left + 0.3 + TAP_VIA_PITCH * step
+                      for step in range(int((metal.width() - 0.6) / TAP_VIA_PITCH) + 1)]
+        for x in track.vias:
             drawing.square("Via1", x, track.y, VIA)
-            track.vias.append(x)
-            x += TAP_VIA_PITCH
+        track.left, track.right = min(track.vias), max(track.vias)
         return track
+
+
+def pack(tracks):
+    # left edge first: each track takes the lowest row it fits in
+    rows = []
+    for track in sorted(tracks, key=lambda track: (track.left, track.net)):
+        for row in rows:
+            if row[-1].right + TRACK_GAP <= track.left:
+                row.append(track)
+                break
+        else:
+            rows.append([track])
+    return rows
 
 
 # ----------------------------------------------------------------------
@@ -653,79 +613,117 @@ NETLIST = pathlib.Path(__file__).resolve().parent.parent / "netlist" / "mirror_b
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
 
-def micrometres(text):
-    if text.endswith("u"):
-        return float(text[:-1])
-    return float(text) * 1e6
-
-
-def schematic_devices():
-    devices = {}
-    inside = False
-    for number, line in enumerate(NETLIST.read_text().splitlines(), 1):
-        line = line.split(";")[0].strip()
-        if line.startswith(".subckt mirror_bank"):
-            inside = True
-        elif line.startswith(".ends"):
-            inside = False
-        elif inside and line and not line.startswith("*"):
-            words = line.split()
-            if len(words) < 6 or words[5] not in MODELS:
-                raise ValueError(f"{NETLIST.name}:{number}: not a MOS line: {line}")
-            params = dict(word.split("=", 1) for word in words[6:])
-            devices[words[0]] = (MODELS[words[5]], tuple(words[1:5]), micrometres(params["w"]),
-                                 micrometres(params["l"]), int(params.get("ng", "1")))
-    return devices
-
-
 def schematic_differences():
+    written = {}
+    for number, words in draw.subcircuit_lines(NETLIST, "mirror_bank"):
+        if len(words) < 6 or words[5] not in MODELS:
+            raise ValueError(f"{NETLIST.name}:{number}: not a MOS line: {' '.join(words)}")
+        params = dict(word.split("=", 1) for word in words[6:])
+        written[words[0]] = (MODELS[words[5]], tuple(words[1:5]), round(draw.micrometres(params["w"]), 6),
+                             round(draw.micrometres(params["l"]), 6), int(params.get("ng", "1")))
     drawn = {}
     for name in DEVICES:
-        (kind, w, l, ng), (drain, gate, source) = unit_of(name)
-        drawn[name] = (kind, (drain, gate, source, RAIL[kind]), w, l, ng)
-    written = schematic_devices()
-    differences = []
-    for name in sorted(set(drawn) | set(written)):
-        if name not in written:
-            differences.append(f"{name} is drawn but not in the schematic")
-        elif name not in drawn:
-            differences.append(f"{name} is in the schematic but not drawn")
-        elif drawn[name][:2] != written[name][:2] or drawn[name][4] != written[name][4] or any(
-                abs(mine - theirs) > 1e-9 for mine, theirs in zip(drawn[name][2:4], written[name][2:4])):
-            differences.append(f"{name} is drawn as {drawn[name]}, the schematic has {written[name]}")
+        (kind, w, l, ng), nets = unit_of(name)
+        drawn[name] = (kind, nets + (RAIL[kind],), round(w, 6), round(l, 6), ng)
+    differences = [f"{name} is drawn as {drawn.get(name)}, the schematic has {written.get(name)}"
+                   for name in sorted(set(drawn) | set(written)) if drawn.get(name) != written.get(name)]
 
-    placed = [slot for _, _, _, slots in ROWS for slot in slots if slot]
+    placed = [slot.split(".")[0] for _, _, segments in ROWS for _, slots in segments for slot in slots if slot]
     for name in DEVICES:
-        if placed.count(name) != 1:
-            differences.append(f"{name} is placed {placed.count(name)} times")
+        wanted = 2 if name in HALVES else 1
+        if placed.count(name) != wanted:
+            differences.append(f"{name} is placed {placed.count(name)} times, not {wanted}")
     return differences
+
+
+# ----------------------------------------------------------------------
+# Centroids
+# ----------------------------------------------------------------------
+
+def group_of(name):
+    return name.split(".")[0].rstrip("0123456789")
+
+
+def centroid_errors(bands):
+    placed = {device.name: device.centre for band in bands for device in band.devices}
+    errors = []
+    for family, slots in FAMILIES.items():
+        names = [slot for slot in slots if slot]
+        middle = [sum(placed[name][axis] for name in names) / len(names) for axis in (0, 1)]
+        for group in sorted({group_of(name) for name in names}):
+            members = [name for name in names if group_of(name) == group]
+            centre = [sum(placed[name][axis] for name in members) / len(members) for axis in (0, 1)]
+            offset = max(abs(centre[axis] - middle[axis]) for axis in (0, 1))
+            if offset > CENTROID_TOLERANCE:
+                errors.append(f"{family}: {group} is centred {offset:.3f} um off the family's centroid")
+    return errors
 
 
 # ----------------------------------------------------------------------
 # Whole block
 # ----------------------------------------------------------------------
 
+def plan_bands(drawing):
+    plan = []
+    for name, kind, segments in ROWS:
+        segments = [(dummy_unit, [f"{slots[0]}.{part}" for part in range(1, drawing.parts[slots[0]] + 1)]
+                     if slots[0] in SPLIT else slots) for dummy_unit, slots in segments]
+        chunks = [segments] if len(segments) > 1 else [[(segments[0][0], chunk)] for chunk in folded(drawing, *segments[0])]
+        plan += [(f"{name}{number}", kind, chunk) for number, chunk in enumerate(chunks, 1)]
+    return plan
+
+
 def build():
-    drawing = Drawing()
+    drawing = draw.Drawing("mirror_bank")
+    drawing.parts = {name: 2 for name in HALVES}
     for name in SPLIT:
         drawing.parts[name] = split_parts(drawing, name)
 
+    plan = plan_bands(drawing)
+    bands = [Band(drawing, name, kind, segments, 0.0) for name, kind, segments in plan]
+
+    spine = {net: -TAP_OVERHANG - SPINE_CLEAR - (len(PORTS) - 1 - index) * SPINE_PITCH
+             for index, net in enumerate(PORTS)}
+
+    # each riser at one of its net's terminals, clear of the risers beside
+    # it, and farther from a riser of the other kind, logic or line
+    spans = {}
+    for index, band in enumerate(bands):
+        for track in band.tracks():
+            low, high = spans.get(track.net, (index, index))
+            spans[track.net] = (min(low, index), max(high, index))
+    risers = {}
+    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
+        low, high = spans[net]
+        if net in spine or low == high:
+            continue
+        candidates = sorted({x for band in bands for track in band.tracks() if track.net == net for x in track.vias})
+        middle = (candidates[0] + candidates[-1]) / 2
+        candidates += [snap(candidates[0] + step * SPINE_PITCH / 2)
+                       for step in range(int((candidates[-1] - candidates[0]) / SPINE_PITCH * 2))]
+        for x in sorted(candidates, key=lambda x: abs(x - middle)):
+            if all(abs(x - other) >= (LOGIC_CLEAR if (net in LOGIC) != (name in LOGIC) else SPINE_PITCH)
+                   or spans[name][1] < low or spans[name][0] > high for name, other in risers.items()):
+                risers[net] = x
+                break
+        else:
+            raise ValueError(f"no riser place for {net}")
+
+    for band in bands:
+        for track in band.tracks():
+            points = list(track.vias) + ([risers[track.net]] if track.net in risers else [])
+            track.left = spine.get(track.net, min(points))
+            track.right = max(max(points), track.left + MIN_TRACK)
+
     # bands, bottom up
-    plan = []
-    for name, kind, dummy_unit, slots in ROWS:
-        slots = [f"{slot}.{part}" for slot in slots for part in range(1, drawing.parts[slot] + 1)] \
-            if slots[0] in SPLIT else slots
-        for number, chunk in enumerate(folded(drawing, dummy_unit, slots), 1):
-            plan.append((f"{name}{number}", kind, dummy_unit, chunk))
-    bands = []
     y = 0.0
-    for index, (name, kind, dummy_unit, chunk) in enumerate(plan):
-        if bands and bands[-1].kind != kind:
+    for index, band in enumerate(bands):
+        if index and bands[index - 1].kind != band.kind:
             y += REGION_GAP
-        band = Band(drawing, name, kind, dummy_unit, chunk, y)
-        if index + 1 == len(plan) or plan[index + 1][1] != kind:
+        band.y0 = y
+        band.place()
+        if index + 1 == len(bands) or bands[index + 1].kind != band.kind:
             band.close()
-        bands.append(band)
         y = band.top
 
     # Every tap spans the widest band of its kind, so a tall device in a
@@ -739,65 +737,63 @@ def build():
     tracks = []
     for band in bands:
         tracks += band.draw() + band.tracks()
+    for track in tracks:
+        if track.net in spine:
+            track.left = spine[track.net]
 
     # NWell over the PMOS bands
     pmos = [band for band in bands if band.kind == "pmos"]
-    drawing.box("NWell", -TAP_OVERHANG - NWELL_MARGIN, pmos[0].taps[0][0] - NWELL_MARGIN,
-                max(band.right for band in pmos) + TAP_OVERHANG + NWELL_MARGIN, pmos[-1].top)
+    well_right = max(band.right for band in pmos) + TAP_OVERHANG + NWELL_MARGIN
+    drawing.box("NWell", -TAP_OVERHANG - NWELL_MARGIN, pmos[0].taps[0][0] - NWELL_MARGIN, well_right, pmos[-1].top)
 
-    # spine, a Metal3 column for each port and each net that leaves its band
-    count = {}
-    for track in tracks:
-        count[track.net] = count.get(track.net, 0) + 1
-    # Left to right: the logic nets, VSS as a shield, supplies and signals,
-    # bias lines, then the bank's own lines.
-    leaving = [net for net in count if count[net] > 1]
-    logic = [net for net in LOGIC if net in leaving or net in PORTS]
-    lines = sorted(net for net in leaving if net not in PORTS and net not in LOGIC)
-    columns = logic + ["VSS", "VDD", "VCM", "Z", "HP", "HN", "FW", "nb", "pb", "nc", "pc"] + lines
-    spine = {net: -TAP_OVERHANG - SPINE_CLEAR - (len(columns) - 1 - index) * SPINE_PITCH
-             for index, net in enumerate(columns)}
-
-    # tracks out to the spine
+    # tracks, with their vias to the spine and the risers
     reach = {}
     for track in tracks:
-        if not track.vias:
-            raise ValueError(f"the {track.net} track at y = {track.y:.3f} reaches no terminal")
-        left = min(track.vias)
-        if track.net in spine:
-            left = spine[track.net]
-            drawing.square("Via2", left, track.y, VIA)
+        if track.net in spine or track.net in risers:
+            x = spine.get(track.net, risers.get(track.net))
+            drawing.square("Via2", x, track.y, VIA)
             low, high = reach.get(track.net, (track.y, track.y))
             reach[track.net] = (min(low, track.y), max(high, track.y))
-        right = max(max(track.vias), left + MIN_TRACK)
-        drawing.box("Metal2", left - TRACK / 2, track.y - TRACK / 2, right + TRACK / 2, track.y + TRACK / 2)
-
-    # spine, with the ports labelled at its foot
-    foot = -PORT_DROP
-    for net, x in spine.items():
-        low, high = reach.get(net, (foot, foot + MIN_TRACK))
-        if net in PORTS:
-            low = foot
-            drawing.box("Metal3.pin", x - TRACK / 2, foot, x + TRACK / 2, foot + TRACK)
-            drawing.label("Metal3", net, x, foot + TRACK / 2)
+        drawing.box("Metal2", track.left - TRACK / 2, track.y - TRACK / 2, track.right + TRACK / 2,
+                    track.y + TRACK / 2)
+    for net, x in risers.items():
+        low, high = reach[net]
         drawing.box("Metal3", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
 
-    # PCell variants drawn only to measure them
-    for cell in drawing.layout.top_cells():
-        if cell.cell_index() != drawing.top.cell_index():
-            drawing.layout.delete_cell(cell.cell_index())
+    # substrate tie ring around the whole bank
+    top = bands[-1].top + RING_CLEAR
+    bottom = -PORT_DROP - RING_CLEAR
+    left = min(spine.values()) - RING_CLEAR
+    right = max(well_right, max(band.right for band in bands) + TAP_OVERHANG) + RING_CLEAR
+    for x0, y0, x1, y1 in ((left - RING, bottom - RING, right + RING, bottom),
+                           (left - RING, top, right + RING, top + RING),
+                           (left - RING, bottom, left, top),
+                           (right, bottom, right + RING, top)):
+        drawing.place(drawing.pcell("ptap1", w=length(x1 - x0), l=length(y1 - y0)), x0, y0)
+        drawing.box("Metal1", x0, y0, x1, y1)
+    for y in (bottom - RING / 2, top + RING / 2):
+        drawing.square("Via1", spine["VSS"], y, VIA)
+        drawing.square("Metal2", spine["VSS"], y, 2 * TRACK)
+        drawing.square("Via2", spine["VSS"], y, VIA)
 
+    # spine, every port column the bank's whole height, labelled at its foot
+    for net, x in spine.items():
+        low, high = bottom - RING, top + RING
+        if net != "VSS":
+            low, high = -PORT_DROP, bands[-1].top
+        drawing.box("Metal3", x - TRACK / 2, low, x + TRACK / 2, high)
+        drawing.box("Metal3.pin", x - TRACK / 2, -PORT_DROP, x + TRACK / 2, -PORT_DROP + TRACK)
+        drawing.label("Metal3", net, x, -PORT_DROP + TRACK / 2)
+
+    drawing.prune()
     return drawing, bands
 
 
 def main(arguments):
+    check_only = arguments == ["--centroids"]
     if len(arguments) != 1:
-        print("usage: mirror_bank.py OUT.gds", file=sys.stderr)
+        print("usage: mirror_bank.py OUT.gds | --centroids", file=sys.stderr)
         return 2
-    target = pathlib.Path(arguments[0])
-
-    # an old layout must not outlive a failed run
-    target.unlink(missing_ok=True)
 
     differences = schematic_differences()
     if differences:
@@ -807,16 +803,27 @@ def main(arguments):
         return 1
 
     drawing, bands = build()
+    if check_only:
+        errors = centroid_errors(bands)
+        for text in errors:
+            print(f"mirror_bank: {text}")
+        print(f"mirror_bank: {len(errors)} groups off their family's centroid in {len(FAMILIES)} families")
+        return 1 if errors else 0
+
+    # an old layout must not outlive a failed run
+    target = pathlib.Path(arguments[0])
+    target.unlink(missing_ok=True)
     found = rules.check_cell(drawing.layout, drawing.top)
     if found:
         rules.report(found, sys.stderr)
         print(f"mirror_bank: {len(found)} rule violations, nothing written", file=sys.stderr)
         return 1
 
-    drawing.layout.write(str(target))
+    drawing.write(target)
     box = drawing.top.dbbox()
-    print(f"mirror_bank: {len(bands)} bands, {box.width():.1f} x {box.height():.1f} um, "
-          f"replicas in {drawing.parts['xrepn']} and {drawing.parts['xrepp']} parts, written to {target}")
+    print(f"mirror_bank: {len(bands)} bands, {box.width():.1f} x {box.height():.1f} um "
+          f"({box.width() * box.height():.0f} um2), replicas in {drawing.parts['xrepn']} and "
+          f"{drawing.parts['xrepp']} parts, written to {target}")
     return 0
 
 

@@ -64,7 +64,7 @@ xdut  vdd 0 vcm in pd 0 0 0 0 hp hn fw rectifier
 chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 """
 
 

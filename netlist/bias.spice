@@ -31,8 +31,15 @@ xmpdn2   enb   en    VSS   VSS   sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p  ad=0
 * ----------------------------------------------------------------------
 
 xmref1   refn  refn  VSS   VSS   sg13_hv_nmos w=4u   l=4u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; one nb unit
-xmref2   refp  refn  rs    VSS   sg13_hv_nmos w=16u  l=4u    ng=4 as=4.24p  ad=3.04p  ps=26.1u pd=17.5u  ; K = 4
-xrref    rs    VSS   VSS         rppd         w=1u   l=172u                                               ; about 44 kohm, trimmed for 1.0 uA a unit at tt
+xmref2a  refp  refn  rs    VSS   sg13_hv_nmos w=8u   l=4u    ng=2 as=2.72p  ad=1.52p  ps=17.4u pd=8.76u  ; K = 4, half of it on each side of xmref1
+xmref2b  refp  refn  rs    VSS   sg13_hv_nmos w=8u   l=4u    ng=2 as=2.72p  ad=1.52p  ps=17.4u pd=8.76u  ; K = 4, half of it on each side of xmref1
+* The reference resistor is drawn as four straight segments in series. Each head
+* adds about 35 ohm, so a segment is 42.795 um where four equal parts of 172 um
+* would be 43 um, and the chain keeps the former 44.26 kohm at tt.
+xrref1   rs    rs1   VSS         rppd         w=1u   l=42.795u                                            ; 1.0 uA a unit at tt
+xrref2   rs1   rs2   VSS         rppd         w=1u   l=42.795u                                            ; 1.0 uA a unit at tt
+xrref3   rs2   rs3   VSS         rppd         w=1u   l=42.795u                                            ; 1.0 uA a unit at tt
+xrref4   rs3   VSS   VSS         rppd         w=1u   l=42.795u                                            ; 1.0 uA a unit at tt
 xmref3   refp  refp  VDD   VDD   sg13_hv_pmos w=20u  l=4u    ng=5 as=4.4p   ad=4.4p   ps=26.2u pd=26.2u  ; 2.5 uA at the pb unit density
 xmref4   refn  refp  VDD   VDD   sg13_hv_pmos w=20u  l=4u    ng=5 as=4.4p   ad=4.4p   ps=26.2u pd=26.2u  ; 1:1 with xmref3
 
@@ -82,10 +89,15 @@ xmnbdio  nbx   nb    VSS   VSS   sg13_hv_nmos w=8u   l=4u    ng=2 as=2.72p  ad=1
 * clamp conducts only near 0.4 V at hot, fast corners, so it narrows the spread of
 * the unit drains over the corners.
 
+* The mirror bank's wake-up logic kicks nc through its cascodes' gate capacitance,
+* about 1.4 mV for a fraction of a nanosecond, 3 to 4 us after PD falls. The gate
+* capacitor holds the kick under 1 mV, so nc stays settled once it has settled.
+
 xmncsrc  nc    refp  VDD   VDD   sg13_hv_pmos w=8u   l=4u    ng=2 as=2.72p  ad=1.52p  ps=17.4u pd=8.76u  ; 1 uA, the density of one cascode
 xmncdio  nc    nc    ncx   VSS   sg13_hv_nmos w=4u   l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; replica of one nc cascode
 xmnctri  ncx   nc    VSS   VSS   sg13_hv_nmos w=1u   l=10.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; triode, ncx of 0.355 V at tt
 xmncclp  ncx   ncx   VSS   VSS   sg13_hv_nmos w=50u  l=1u    ng=5 as=11p    ad=11p    ps=62.2u pd=62.2u  ; subthreshold clamp, wide for a soft knee
+xmncdec  VSS   nc    VSS   VSS   sg13_hv_nmos w=4u   l=12u   ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; gate capacitor, about 220 fF
 
 * ----------------------------------------------------------------------
 * Line pb
@@ -116,25 +128,5 @@ xmoffnb  nb    enb   VSS   VSS   sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p  ad=0
 xmoffnc  nc    enb   VSS   VSS   sg13_hv_nmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; gate line only, L of 1 um for low leakage
 xmoffpb  pb    en    VDD   VDD   sg13_hv_pmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; gate line only, L of 1 um for low leakage
 xmoffpc  pc    en    VDD   VDD   sg13_hv_pmos w=1u   l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; gate line only, L of 1 um for low leakage
-
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-
-xcpdinv  pdinv VSS   cparasitic c=2f
-xcpdbuf  pdbuf VSS   cparasitic c=3f
-xcrefp   refp  VSS   cparasitic c=10f
-xcrefn   refn  VSS   cparasitic c=10f
-xcrs     rs    VSS   cparasitic c=5f
-xcrunw   run   VSS   cparasitic c=3f
-xcfire   fire  VSS   cparasitic c=3f
-xcfireb  fireb VSS   cparasitic c=3f
-xcnor1   nor1  VSS   cparasitic c=2f
-xcnbx    nbx   VSS   cparasitic c=3f
-xcncx    ncx   VSS   cparasitic c=3f
-xcpbx    pbx   VSS   cparasitic c=3f
-xcpby    pby   VSS   cparasitic c=3f
-xcpcx    pcx   VSS   cparasitic c=3f
-xcpcy    pcy   VSS   cparasitic c=3f
 
 .ends bias

@@ -15,8 +15,17 @@ xmt     tail  nb    VSS   VSS  sg13_hv_nmos  w=40u l=4u ng=10         as=8.8p ad
 * input pair
 * The pair cascodes take their gate from the mirror gate MG, one PMOS drop below VDD,
 * so the pair drains stay level without a separate bias line.
-xm1     s1    Y     tail  VSS  sg13_hv_nmos  w=120u l=2u ng=12        as=25.8p ad=22.8p ps=145.16u pd=124.56u              ; 240 um2 for 0.64 mV pair sigma
-xm2     s2    FB    tail  VSS  sg13_hv_nmos  w=120u l=2u ng=12        as=25.8p ad=22.8p ps=145.16u pd=124.56u              ; matches xm1
+* Each half of the pair is four parts of three fingers, drawn in the order ABBA BAAB
+* so both halves share one centroid. The first part keeps the name xm1 or xm2, so a
+* probe of its gm over gds still reads the pair's.
+xm1     s1    Y     tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; 240 um2 in all for 0.64 mV pair sigma
+xm1_2   s1    Y     tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; part of xm1
+xm1_3   s1    Y     tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; part of xm1
+xm1_4   s1    Y     tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; part of xm1
+xm2     s2    FB    tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; matches xm1
+xm2_2   s2    FB    tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; part of xm2
+xm2_3   s2    FB    tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; part of xm2
+xm2_4   s2    FB    tail  VSS  sg13_hv_nmos  w=30u l=2u ng=3          as=7.2p ad=7.2p ps=41.44u pd=41.44u                  ; part of xm2
 xm1c    GP    MG    s1    VSS  sg13_hv_nmos  w=40u l=1u ng=4          as=10.6p ad=7.6p ps=62.12u pd=41.52u                 ; lifts first-stage gain past 80 dB
 xm2c    MG    MG    s2    VSS  sg13_hv_nmos  w=40u l=1u ng=4          as=10.6p ad=7.6p ps=62.12u pd=41.52u                 ; matches xm1c
 
@@ -77,9 +86,21 @@ xmznc   Z     ncl   zn    VSS  sg13_hv_nmos  w=32u l=1u ng=4          as=8.48p a
 xmzn    zn    GN    VSS   VSS  sg13_hv_nmos  w=20u l=15u ng=2         as=6.8p ad=3.8p ps=41.36u pd=20.76u                  ; copy of xmon
 
 * Miller compensation
-xrzp    GP    cp    VSS        rppd          w=1u l=300u                                                                   ; 78 kohm, zero in the left half-plane
+* Each nulling resistor is six straight 50 um units in series, so it is drawn without
+* bends. The six units read 0.45% above the one 300 um resistor, from their end contacts.
+xrzp1   GP    rzp_1 VSS        rppd          w=1u l=50u                                                                    ; 78 kohm in all, zero in the left half-plane
+xrzp2   rzp_1 rzp_2 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzp3   rzp_2 rzp_3 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzp4   rzp_3 rzp_4 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzp5   rzp_4 rzp_5 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzp6   rzp_5 cp    VSS        rppd          w=1u l=50u                                                                    ; series unit
 xccp    cp    X                cap_cmim      w=36.5u l=36.5u                                                               ; 2 pF
-xrzn    GN    cn    VSS        rppd          w=1u l=300u                                                                   ; 78 kohm, zero in the left half-plane
+xrzn1   GN    rzn_1 VSS        rppd          w=1u l=50u                                                                    ; 78 kohm in all, zero in the left half-plane
+xrzn2   rzn_1 rzn_2 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzn3   rzn_2 rzn_3 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzn4   rzn_3 rzn_4 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzn5   rzn_4 rzn_5 VSS        rppd          w=1u l=50u                                                                    ; series unit
+xrzn6   rzn_5 cn    VSS        rppd          w=1u l=50u                                                                    ; series unit
 xccn    cn    X                cap_cmim      w=36.5u l=36.5u                                                               ; 2 pF
 
 * gate coupling
@@ -99,36 +120,5 @@ xmpd4   VBN   enb   VSS   VSS  sg13_hv_nmos  w=2u l=1u ng=1           as=0.68p a
 xmpd5   MG    en    VDD   VDD  sg13_hv_pmos  w=2u l=1u ng=1           as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; switch, L for leakage
 xmpd7   ncl   enb   VSS   VSS  sg13_hv_nmos  w=2u l=1u ng=1           as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; switch, L for leakage
 xmpd8   pcl   en    VDD   VDD  sg13_hv_pmos  w=2u l=1u ng=1           as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; switch, L for leakage
-
-* ----------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------
-
-xcw_tail tail  VSS              cparasitic    c=10f
-xcw_s1   s1    VSS              cparasitic    c=5f
-xcw_s2   s2    VSS              cparasitic    c=5f
-xcw_MG   MG    VSS              cparasitic    c=10f
-xcw_m3   m3    VSS              cparasitic    c=3f
-xcw_m4   m4    VSS              cparasitic    c=3f
-xcw_GP   GP    VSS              cparasitic    c=20f
-xcw_GN   GN    VSS              cparasitic    c=20f
-xcw_VBP  VBP   VSS              cparasitic    c=10f
-xcw_VBN  VBN   VSS              cparasitic    c=10f
-xcw_xp   xp    VSS              cparasitic    c=5f
-xcw_xn   xn    VSS              cparasitic    c=5f
-xcw_zp   zp    VSS              cparasitic    c=5f
-xcw_zn   zn    VSS              cparasitic    c=5f
-xcw_X    X     VSS              cparasitic    c=10f
-xcw_Z    Z     VSS              cparasitic    c=10f
-xcw_cp   cp    VSS              cparasitic    c=3f
-xcw_cn   cn    VSS              cparasitic    c=3f
-xcw_ncl  ncl   VSS              cparasitic    c=10f
-xcw_pcl  pcl   VSS              cparasitic    c=10f
-xcw_tp1  tp1   VSS              cparasitic    c=2f
-xcw_bn1  bn1   VSS              cparasitic    c=2f
-xcw_vn1  vn1   VSS              cparasitic    c=3f
-xcw_vp1  vp1   VSS              cparasitic    c=3f
-xcw_ln1  ln1   VSS              cparasitic    c=2f
-xcw_lp1  lp1   VSS              cparasitic    c=2f
 
 .ends ccii

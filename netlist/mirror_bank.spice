@@ -23,7 +23,7 @@ xprepn       prepn_m  pio      VDD      VDD  sg13_hv_pmos w=4u l=8u as=1.36p ad=
 xprepnc      sn       pc       prepn_m  VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pc cascode unit
 xrepn        sn       sn       VCM      VSS  sg13_hv_nmos w=600u l=0.45u ng=60 as=117p ad=114p ps=643.4u pd=622.8u     ; 300 steering devices in 10 um fingers
 xrepp        sp       sp       VCM      VDD  sg13_hv_pmos w=2400u l=0.45u ng=80 as=465p ad=456p ps=2491u pd=2430u   ; 300 steering devices in 30 um fingers
-xrepps       sp       nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, uncascoded because sp is near 0.4 V
+xrepps       sp       nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u      ; Io unit of two 2 um fingers, uncascoded because sp is near 0.4 V
 
 * ----------------------------------------------------------------------
 * Io reference
@@ -35,9 +35,9 @@ xrepps       sp       nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad
 * that it cancels to about 0.5 %.
 xpref        pref_m   pb       VDD      VDD  sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pb unit, 1 uA reference
 xprefc       nio      pc       pref_m   VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pc cascode unit
-xnio         nio_m    nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, diode, gm/Id near 6 for matching
+xnio         nio_m    nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u      ; Io unit, diode, gm/Id near 6 for matching, two halves
 xnioc        nio      nc       nio_m    VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
-xnpio        npio_m   nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, feeds the PMOS diode
+xnpio        npio_m   nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u      ; Io unit, feeds the PMOS diode, two halves
 xnpioc       pio      nc       npio_m   VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
 xpio         pio_m    pio      VDD      VDD  sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; Io unit, diode, gm/Id near 5 for matching
 xpioc        pio      pc       pio_m    VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pc cascode unit
@@ -67,22 +67,22 @@ xcm1in1      cm1in_m  a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=
 xcm1in2      cm1in_m  a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
 xcm1in3      cm1in_m  a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
 xcm1in4      cm1in_m  a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
-xcm1inc1     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1inc2     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1inc3     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1inc4     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
+xcm1inc1     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1inc2     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1inc3     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1inc4     a        ncas     cm1in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
 xcm1out1     cm1out_m a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
 xcm1out2     cm1out_m a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
 xcm1out3     cm1out_m a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
 xcm1out4     cm1out_m a        VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM1 unit, moderate inversion at Io
-xcm1outc1    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1outc2    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1outc3    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1outc4    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 cascode unit
-xcm1outt1    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 upper cascode unit
-xcm1outt2    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 upper cascode unit
-xcm1outt3    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 upper cascode unit
-xcm1outt4    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM1 upper cascode unit
+xcm1outc1    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1outc2    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1outc3    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1outc4    cm1out_t ncas     cm1out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 cascode unit
+xcm1outt1    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 upper cascode unit
+xcm1outt2    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 upper cascode unit
+xcm1outt3    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 upper cascode unit
+xcm1outt4    cm3in    VCM      cm1out_t VSS  sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM1 upper cascode unit
 
 * ----------------------------------------------------------------------
 * CM3, PMOS, to HP and FW
@@ -117,7 +117,7 @@ xcm3fwc4     FW       pcas     cm3fw_m  VDD  sg13_hv_pmos w=16u l=2u as=5.44p ad
 * CM2, PMOS, B to FW and CM4
 * ----------------------------------------------------------------------
 
-xnb          nb_m     nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, standing Io out of B
+xnb          nb_m     nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u      ; Io unit, standing Io out of B, two halves
 xnbc         nb_t     nc       nb_m     VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
 xnbt         b        VCM      nb_t     VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; upper cascode on VCM, keeps xnbc below 1.5 V
 xcm2in1      cm2in_m  b        VDD      VDD  sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; CM2 unit, moderate inversion at Io
@@ -153,28 +153,28 @@ xcm4in1      cm4in_m  cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=
 xcm4in2      cm4in_m  cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
 xcm4in3      cm4in_m  cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
 xcm4in4      cm4in_m  cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
-xcm4inc1     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
-xcm4inc2     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
-xcm4inc3     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
-xcm4inc4     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
+xcm4inc1     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
+xcm4inc2     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
+xcm4inc3     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
+xcm4inc4     cm4in    ncas     cm4in_m  VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
 xcm4out1     cm4out_m cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
 xcm4out2     cm4out_m cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
 xcm4out3     cm4out_m cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
 xcm4out4     cm4out_m cm4in    VSS      VSS  sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; CM4 unit, moderate inversion at Io
-xcm4outc1    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
-xcm4outc2    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
-xcm4outc3    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
-xcm4outc4    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; CM4 cascode unit
+xcm4outc1    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
+xcm4outc2    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
+xcm4outc3    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
+xcm4outc4    HN       ncas     cm4out_m VSS  sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; CM4 cascode unit
 
 * ----------------------------------------------------------------------
 * Cancellation sources
 * ----------------------------------------------------------------------
 
-xnhp         nhp_m    nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, Io out of HP
+xnhp         nhp_m    nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u      ; Io unit, Io out of HP, two halves
 xnhpc        HP       nc       nhp_m    VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
-xnfw1        nfw1_m   nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, Io out of FW
+xnfw1        nfw1_m   nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u      ; Io unit, Io out of FW, two halves
 xnfw1c       FW       nc       nfw1_m   VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
-xnfw2        nfw2_m   nio      VSS      VSS  sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; Io unit, Io out of FW
+xnfw2        nfw2_m   nio      VSS      VSS  sg13_hv_nmos w=4u l=16u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u      ; Io unit, Io out of FW, two halves
 xnfw2c       FW       nc       nfw2_m   VSS  sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; nc cascode unit
 xphn         phn_m    pio      VDD      VDD  sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u                ; Io unit, Io into HN
 xphnc        HN       pc       phn_m    VDD  sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; pc cascode unit
@@ -272,10 +272,10 @@ xrelbn       rel1b    rel1     VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=
 
 * Two mirror units on each gate carry Io/2 at the standing level against Io/4
 * from nio or pio. Every sense node is reset to not-settled until rel1.
-xsb          sb       b        VDD      VDD  sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; two CM2 units, Io/2 at the standing level
+xsb          sb       b        VDD      VDD  sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; two CM2 units, Io/2 at the standing level
 xsbn         sb       nio      VSS      VSS  sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; a quarter Io unit, trips at half the standing level
 xsbr         sb       rel1b    VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
-xscm3        scm3     cm3in    VDD      VDD  sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u             ; two CM3 units
+xscm3        scm3     cm3in    VDD      VDD  sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=17.36u pd=8.76u      ; two CM3 units
 xscm3n       scm3     nio      VSS      VSS  sg13_hv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; a quarter Io unit
 xscm3r       scm3     rel1b    VSS      VSS  sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; reset
 xscm4        scm4     cm4in    VSS      VSS  sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u              ; two CM4 units
@@ -302,8 +302,9 @@ xholdbn      holdn    hold     VSS      VSS  sg13_hv_nmos w=1u l=1u as=0.34p ad=
 *   N mirror units (4/8 with 16/2 cascode): xcm1in1-4, xcm1out1-4, xcm4in1-4, xcm4out1-4
 *   P mirror units (8/4 with 16/2 cascode): xcm3in1-4, xcm3hp1-4, xcm3fw1-4,
 *                                           xcm2in1-4, xcm2fw1-4, xcm2out1-4
-*   N Io units (4/16 with 4/1 cascode):     xnio, xnpio, xnb, xnhp, xnfw1, xnfw2,
-*                                           and xrepps without its cascode
+*   N Io units (4/16 of two 2 um fingers,   xnio, xnpio, xnb, xnhp, xnfw1, xnfw2, each
+*   with 4/1 cascode):                      drawn as two 2/16 halves, and xrepps without
+*                                           its cascode
 *   P Io units (4/8 with 8/1 cascode):      xpio, xpa, xphn, xprepn
 * The reference xpref, the cascode-line feeds xpncas and xnpcas, the upper
 * cascodes (xcm1outt1-4, xnbt), the weak cascode-line diodes and the wake-up

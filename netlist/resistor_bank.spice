@@ -7,7 +7,9 @@
 
 * Rin and the HP and HN loads are each four identical 2.5 kohm units in series
 * (7 um by 67.15 um, 1880 um2 a resistor), so the load-to-input ratio has a
-* sigma near 0.05 %. The FW string is of the same 7 um rppd.
+* sigma near 0.05 %. The FW string is of the same 7 um rppd. The units are
+* drawn in two common-centroid rows with a dummy at each end, and the wire
+* loads come from the extraction of that layout.
 
 * ----------------------------------------------------------------------
 * Rin
@@ -17,9 +19,6 @@ xrin1        X        in_1     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit, wi
 xrin2        in_1     in_2     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
 xrin3        in_2     in_3     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
 xrin4        in_3     VCM      VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
-xcin1        in_1     VSS      cparasitic c=2f
-xcin2        in_2     VSS      cparasitic c=2f
-xcin3        in_3     VSS      cparasitic c=2f
 
 * ----------------------------------------------------------------------
 * HP load
@@ -29,9 +28,6 @@ xrhp1        HP       hp_1     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit, wi
 xrhp2        hp_1     hp_2     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
 xrhp3        hp_2     hp_3     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
 xrhp4        hp_3     VCM      VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
-xchp1        hp_1     VSS      cparasitic c=2f
-xchp2        hp_2     VSS      cparasitic c=2f
-xchp3        hp_3     VSS      cparasitic c=2f
 
 * ----------------------------------------------------------------------
 * HN load
@@ -41,9 +37,6 @@ xrhn1        HN       hn_1     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit, wi
 xrhn2        hn_1     hn_2     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
 xrhn3        hn_2     hn_3     VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
 xrhn4        hn_3     VCM      VSS      rppd w=7u l=67.15u   ; 2.5 kohm unit
-xchn1        hn_1     VSS      cparasitic c=2f
-xchn2        hn_2     VSS      cparasitic c=2f
-xchn3        hn_3     VSS      cparasitic c=2f
 
 * ----------------------------------------------------------------------
 * FW string
@@ -75,24 +68,6 @@ xrfw1        tap0     fw_1     VSS      rppd w=7u l=64.99u ; 2420 ohm unit, tap 
 xrfw2        fw_1     fw_2     VSS      rppd w=7u l=64.99u ; 2420 ohm unit
 xrfw3        fw_2     fw_3     VSS      rppd w=7u l=64.99u ; 2420 ohm unit
 xrfw4        fw_3     VCM      VSS      rppd w=7u l=64.99u ; 2420 ohm unit
-xctap0       tap0     VSS      cparasitic c=1f
-xctap1       tap1     VSS      cparasitic c=1f
-xctap2       tap2     VSS      cparasitic c=1f
-xctap3       tap3     VSS      cparasitic c=1f
-xctap4       tap4     VSS      cparasitic c=1f
-xctap5       tap5     VSS      cparasitic c=1f
-xctap6       tap6     VSS      cparasitic c=1f
-xctap7       tap7     VSS      cparasitic c=1f
-xctap8       tap8     VSS      cparasitic c=1f
-xctap9       tap9     VSS      cparasitic c=1f
-xctap10      tap10    VSS      cparasitic c=1f
-xctap11      tap11    VSS      cparasitic c=1f
-xctap12      tap12    VSS      cparasitic c=1f
-xctap13      tap13    VSS      cparasitic c=1f
-xctap14      tap14    VSS      cparasitic c=1f
-xcfw1        fw_1     VSS      cparasitic c=2f
-xcfw2        fw_2     VSS      cparasitic c=2f
-xcfw3        fw_3     VSS      cparasitic c=2f
 
 * ----------------------------------------------------------------------
 * Tap tree
@@ -181,25 +156,4 @@ xs3_0an      FW       trim3b   l3_1     VSS  sg13_hv_nmos w=1u l=0.45u as=0.34p 
 xs3_0ap      FW       TRIM3    l3_1     VDD  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; switch, twice the NMOS width
 xs3_0bn      FW       TRIM3    l3_0     VSS  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch, shortest L
 xs3_0bp      FW       trim3b   l3_0     VDD  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; switch, twice the NMOS width
-
-* wire loads
-xcl1_0       l1_0     VSS      cparasitic c=1f
-xcl1_1       l1_1     VSS      cparasitic c=1f
-xcl1_2       l1_2     VSS      cparasitic c=1f
-xcl1_3       l1_3     VSS      cparasitic c=1f
-xcl1_4       l1_4     VSS      cparasitic c=1f
-xcl1_5       l1_5     VSS      cparasitic c=1f
-xcl1_6       l1_6     VSS      cparasitic c=1f
-xcl1_7       l1_7     VSS      cparasitic c=1f
-xcl2_0       l2_0     VSS      cparasitic c=1f
-xcl2_1       l2_1     VSS      cparasitic c=1f
-xcl2_2       l2_2     VSS      cparasitic c=1f
-xcl2_3       l2_3     VSS      cparasitic c=1f
-xcl3_0       l3_0     VSS      cparasitic c=1f
-xcl3_1       l3_1     VSS      cparasitic c=1f
-xctrim0b     trim0b   VSS      cparasitic c=5f
-xctrim1b     trim1b   VSS      cparasitic c=5f
-xctrim2b     trim2b   VSS      cparasitic c=5f
-xctrim3b     trim3b   VSS      cparasitic c=5f
-xcfwout      FW       VSS      cparasitic c=2f
 .ends resistor_bank
