@@ -20,7 +20,10 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4 klu
+* Every bias is cut, so many nodes see only leakage and the operating
+* point stalls without a path to ground. A 1e14 ohm shunt on every node
+* gives it one and adds about 0.05 nA to the supply current at tt.
+.option method=gear reltol=1e-4 rshunt=1e14
 .control
 save i(vdd)
 tran 10n 21u 0 50n

@@ -22,7 +22,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 save i(vdd)
 tran 10n 21u 0 50n

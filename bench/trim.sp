@@ -33,7 +33,7 @@ cfw   fw    0     1p
 * because an operating point of its own took about 7 s at tt. The tolerance is
 * tight because a point may end within reltol of its solution, and 1e-4 of
 * the 1.8 V at FW is a third of a step.
-.option method=gear reltol=1e-6 vntol=1e-9 klu
+.option method=gear reltol=1e-6 vntol=1e-9
 .control
 save v(code) v(in) v(vcm) v(fw)
 let low  = -peak

@@ -28,7 +28,10 @@ chpr  hpr   0     1p
 chnr  hnr   0     1p
 cfwr  fwr   0     1p
 
-.option method=gear reltol=1e-4 klu
+* The other benches solve with KLU, which is three times faster on the
+* four extracted leaves. Here it stopped the reference macro's start-up
+* on a too small time step, so the default solver stays.
+.option method=gear reltol=1e-4
 .include bench/measure/wakeup.inc
 
 * release sequence: step 1 against the conveyor's settling, then step 2

@@ -23,7 +23,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(in) v(vcm) v(fw) v(hp) v(xdut.x) v(xdut.xcore.z)

@@ -21,7 +21,7 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 save v(in) v(vcm) v(hp) v(hn) v(fw) i(vdd)
 tran 10n 101u 0 20n
