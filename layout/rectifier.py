@@ -35,6 +35,10 @@ NETS = {
                       "TRIM1": "TRIM1", "TRIM0": "TRIM0"},
 }
 
+# The resistor bank's wires leave from its top, next to the conveyor's
+# from its bottom, so the X trunk between them stays short.
+WIRED_FROM_TOP = ("resistor_bank",)
+
 LEFT_PINS = ["IN", "PD", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 RIGHT_PINS = ["HP", "HN", "FW"]
 
@@ -184,12 +188,14 @@ def build(folder):
     for name in COLUMN:
         right_ports = sorted((port for port in ports[name] if column(name, port).center().x > origin[name][0] +
                               boxes[name].center().x), key=lambda port: column(name, port).left)
-        low = origin[name][1] + boxes[name].bottom + 2 * WIRE_PITCH
         for index, port in enumerate(right_ports):
             net = net_of(name, port)
             start = column(name, port)
-            y = low + index * WIRE_PITCH
-            if y > start.top - WIRE_PITCH:
+            if name in WIRED_FROM_TOP:
+                y = origin[name][1] + boxes[name].top - (2 + index) * WIRE_PITCH
+            else:
+                y = origin[name][1] + boxes[name].bottom + (2 + index) * WIRE_PITCH
+            if not start.bottom + WIRE_PITCH < y < start.top - WIRE_PITCH:
                 raise ValueError(f"{name}: no room for a wire from {port}")
             top.via3(start.center().x, y)
             if net == "X":
