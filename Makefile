@@ -62,7 +62,7 @@ build/gds/rectifier.gds build/lef/rectifier.lef &: layout/rectifier.py layout/dr
 build/cdl/rectifier.cdl: scripts/cdl.py $(CELLS:%=netlist/%.spice) netlist/rectifier.spice
 	$(PYTHON) scripts/cdl.py $@
 
-doc/plots/mirror_bank.png: build/gds/mirror_bank.gds scripts/plot_layout.py
+doc/plots/mirror_bank.png doc/plots/rectifier.png: doc/plots/%.png: build/gds/%.gds scripts/plot_layout.py
 	$(KLAYOUT) scripts/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------

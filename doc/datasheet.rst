@@ -410,7 +410,10 @@ At 1 MHz the rejection is only 26 to 32 dB, so supply ripple at and above
 
 Every curve is made by ``make curves`` from runs of ``bench/datasheet.toml``
 at tt (3.3 V, 27 C) with the mirror bank extracted, and is plotted by
-``scripts/plot_curves.py``.
+``scripts/plot_curves.py``. The curves were made before the bias cell, the
+conveyor and the resistor bank were drawn and the mirror bank compacted,
+and were not made again on the drawn macro. Section 3.1 gives the rows on
+the drawn macro.
 
 .. figure:: plots/waves.png
 
@@ -441,8 +444,9 @@ at tt (3.3 V, 27 C) with the mirror bank extracted, and is plotted by
 
 .. figure:: plots/mirror_bank.png
 
-   The drawn mirror bank, 143 um by 365 um (``make
-   doc/plots/mirror_bank.png`` from ``make layout``).
+   The drawn mirror bank, 120.2 um by 286.5 um (``make
+   doc/plots/mirror_bank.png`` from ``make layout``). Section 9 shows the
+   whole macro.
 
 5. Power-down and wake-up
 =========================
@@ -696,12 +700,7 @@ The macro expects the following around it.
   output.
 - TRIM3 to TRIM0 are driven by static CMOS logic on VDD (section 6).
 - PD is driven by CMOS logic on VDD (section 5).
-- The drawn part is the mirror bank, 52,080 um2 (143 um by 365 um), with
-  4,179 fF of extracted wiring capacitance. It passes the kit's DRC and LVS
-  (``signoff run signoff/mirror_bank.toml``).
-- The bias cell, the conveyor and the resistor bank are not drawn yet. They
-  are simulated from their schematics with estimated wire loads of 15 to
-  40 fF on each net between the cells and a few femtofarads inside them.
+- The macro is placed as one hard block of 272.8 um by 523.0 um (section 9).
 
 8. Model
 ========
@@ -862,26 +861,103 @@ transistor run was made between 1 and 20 mV at 50 kHz or between 50 and
 500 kHz at 100 mV, so there the model's error is known only from its
 agreement at the ends.
 
-9. Verification
-===============
+9. Layout and views
+===================
+
+The whole macro is drawn on IHP SG13G2 and is 272.8 um wide and 523.0 um
+tall (142,672 um2), with its origin at the lower left corner. A column of
+three leaves, the bias cell on top, the conveyor and the resistor bank,
+stands on the left, and the mirror bank on the right with its spine of
+Metal3 columns facing the column. Each leaf has its own substrate tie ring,
+and the conveyor's input pair sits inside a guard ring of its own. VDD and
+VSS are Metal3 rails along the top and bottom edges. The area right of the
+column and above the mirror bank holds no device.
+
+.. image:: plots/rectifier.png
+   :width: 60%
+
+The plot is drawn from ``build/gds/rectifier.gds`` by
+``scripts/plot_layout.py`` (``make doc/plots/rectifier.png``).
+
+9.1 Pin positions
+-----------------
+
+The pins are placed as below, in um from the lower left corner. Every
+signal pin is a 1 um by 0.4 um Metal4 shape at the edge.
+
+==============  ==========  ===========  ===============================
+Pin             Layer       Edge         Position (um)
+==============  ==========  ===========  ===============================
+VDD             Metal3      top          rail, y 519.99 to 522.99
+VSS             Metal3      bottom       rail, y 0 to 3.00
+PD              Metal4      left         y 397.44
+IN              Metal4      left         y 191.94
+VCM             Metal4      left         y 188.04
+TRIM3 to TRIM0  Metal4      left         y 12.0, 10.8, 9.6 and 8.4
+HP              Metal4      right        y 179.34
+HN              Metal4      right        y 178.14
+FW              Metal4      right        y 175.74
+==============  ==========  ===========  ===============================
+
+9.2 Routing over the macro
+--------------------------
+
+Metal1 to Metal4 are used throughout and are obstructed over the whole
+macro. The MIM capacitors (the conveyor's three 2 pF capacitors and the
+bias cell's run capacitor) lie between Metal5 and TopMetal1, so Metal5 and
+TopMetal1 are obstructed over them and their connections, grown by 0.5 um:
+three areas of about 39 by 43 um in the conveyor (x 15.6 to 134.7 um, y
+347.7 to 390.4 um) and one of about 14 by 12 um in the bias cell (x 27.2 to
+43.0 um, y 503.5 to 515.7 um). A chip may route over the rest of the macro
+on Metal5 and TopMetal1, and over all of it on TopMetal2.
+
+9.3 Views
+---------
+
+The views below are built from the sources by ``make layout`` and are not
+committed. The GDS of each leaf is written by its script under
+``layout/``, and the top cell and its LEF by ``layout/rectifier.py`` from
+the leaves' GDS.
+
+===========================  ================================================================
+View                         Contents
+===========================  ================================================================
+build/gds/rectifier.gds      top cell rectifier with the four leaves
+build/lef/rectifier.lef      LEF 5.8 MACRO rectifier, CLASS BLOCK, pins and obstructions as above
+build/cdl/rectifier.cdl      CDL netlist of the macro and its leaves, from ``scripts/cdl.py``
+model/rectifier.sv           real-number model (section 8)
+===========================  ================================================================
+
+``signoff run signoff/rectifier_macro.toml`` checks the top cell's DRC, its
+LVS against the CDL netlist, and its LEF, and judges the FW mean error at
+100 mV on the extraction of the whole macro at every corner (section 3.1).
+Each leaf has a configuration of its own with one row (section 10).
+
+10. Verification
+================
 
 ``.ci/run`` builds the layout from source and runs ``make check`` (the
-known-answer cases of every measurement, the layout rule cases, the model's
-known-answer test of its parameter mapping, its fit and record tests and its
-self-checking bench, ``model/rectifier_check.sv``) and then ``signoff run`` on both
-configurations. ``signoff run signoff/mirror_bank.toml`` checks the drawn
-mirror bank's DRC and LVS and its own row, and ``signoff run
-signoff/rectifier.toml`` runs every row of section 3.1 at its corners on
-the macro with the mirror bank extracted.
+known-answer cases of every measurement, the layout rule cases, the mirror
+bank's centroid check, the model's known-answer test of its parameter
+mapping, its fit and record tests and its self-checking bench,
+``model/rectifier_check.sv``) and then ``signoff run`` on every
+configuration. ``signoff/bias.toml``, ``ccii.toml``, ``mirror_bank.toml``
+and ``resistor_bank.toml`` check each drawn leaf's DRC and LVS and its own
+row, ``signoff/rectifier_macro.toml`` the top cell's DRC, LVS and LEF and
+the FW mean at 100 mV on the whole macro's extraction, and
+``signoff/rectifier.toml`` runs every row of section 3.1 at its corners on
+the macro with the four leaves extracted and estimated wire loads between
+them.
 
 Each row is judged at tt, slow and fast unless it names fewer. The offset
 rows and fw_mean_mismatch run 30 mismatch samples with fixed seeds, and so
 does the trim search. The eight corner crossings that the specification's
 ranges allow (slow process at high supply, fast process at low supply, the
 skewed processes at both temperatures, and passives against transistors)
-were run with ``make crossings`` on the present circuit, TRIM at 0000, for
-the shortest bench of each block. Every row was met at every crossing at its
-own level. The stretch lobe_match, written for 150 mV, misses with a 20 mV
+were run with ``make crossings``, TRIM at 0000, for the shortest bench of
+each block, before the bias cell, the conveyor and the resistor bank were
+drawn and the mirror bank compacted. They were not run again on the drawn
+macro. In that run every row was met at every crossing at its own level. The stretch lobe_match, written for 150 mV, misses with a 20 mV
 input at ff_res_high (-0.64%) and slow_high (-0.53%) (design notes, section
 6). The wake-up, trim and PD-level benches were not run at the crossings.
 
@@ -897,6 +973,7 @@ early_release                     first release step made from PD alone         
 startup_gate                      start-up device gated from its off rail         startup
 tree_swap                         TRIM0 and TRIM3 on each other's tree level      trim_step
 layout_fingers                    a cancellation source drawn with half fingers   LVS of the mirror bank
+slot_swap                         two mirror units of different groups swapped    ``make centroids``
 ================================  ==============================================  ==========================
 
 Five deliberate breaks of the model's characterisation (offset sign, TAU,
@@ -906,4 +983,5 @@ model's tests.
 
 ``signoff/pending`` lists what is still open, and CI prints it. It holds
 the stretch row fw_mean_mismatch, missed at -5.88% to 5.49% against 3%
-(section 3.2), and the cells that are not drawn yet.
+(section 3.2), and the headroom of the FW mirror units at slow, which no row
+judges (design notes, section 8.1).

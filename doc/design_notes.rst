@@ -969,6 +969,10 @@ those corners. The lowest loop margin is 70.3 degrees at ss_res_low, the FW
 mean error stays within -0.29% to -0.11%, and the power-down current at the
 hot crossings is 6.21 nA or less.
 
+The crossings above were run before the bias cell, the conveyor and the
+resistor bank were drawn and the mirror bank compacted (section 9), and
+were not run again on the drawn macro.
+
 7. Real-number model
 ====================
 
@@ -1108,3 +1112,184 @@ signoff/rectifier.toml trim_search --corner tt --samples 30``, extracted
 mirror bank). The trimmed sigma of 0.112% is the rounding to the step,
 0.4% over the square root of 12, or 0.115%. Codes -2 to +3 were picked, 0000
 in 12 samples.
+
+9. Layout of the macro
+======================
+
+Every leaf is drawn by its own script under ``layout/`` with the kit's
+PCells, through the small drawing module ``layout/draw.py``, and each
+checks latch-up reach with ``layout/rules.py`` before it writes its GDS.
+Each leaf has a substrate tie ring around it and labels every port as a
+Metal3 column of the cell's full height, at its right edge (the inputs IN,
+PD and TRIM3 to TRIM0 at its left edge), and wires only on Metal1 to Metal3,
+with Metal4 to TopMetal1 only in the MIM capacitors' own stacks. The top
+cell, ``layout/rectifier.py``, places the leaves and writes its wiring as
+straight Metal4 pieces from each leaf's port column to the mirror bank's
+spine column of the same net, so the spine serves the macro as its bus.
+The table gives each drawn cell from ``signoff run signoff/NAME.toml``.
+
+==============  ================  ==========  ===========  =================================
+Cell            Size (um)         Area (um2)  Wiring (fF)  Own row, worst corner
+==============  ================  ==========  ===========  =================================
+bias            130.2 x 122.0     15,880      900          bias_settle_us 1.91 (tt), max 3
+ccii            142.6 x 202.5     28,868      1,782        ccii_pm_alone 76.3 deg (fast), min 55
+mirror_bank     120.2 x 286.5     34,450      3,262        fw_gain -0.13% (tt), within 1%
+resistor_bank   110.5 x 180.5     19,942      1,885        load_ratio 0.167% (fast), max 0.2%
+rectifier       272.8 x 523.0     142,672     (macro)      fw_mean_macro, section 9.6
+==============  ================  ==========  ===========  =================================
+
+9.1 Bias cell
+-------------
+
+The reference pair is drawn as xmref2a, xmref1 and xmref2b in one row
+between dummies, so the one unit sits at the centroid of the four, and
+the PMOS mirror row holds xmref3, xmref4 and the three copies of refp
+between dummies. The reference resistor is four straight rppd segments of
+1 um by 42.795 um, 44.257 kohm with their heads against 44.260 kohm for the
+single 172 um device, and nb's unit current reads 0.99663 uA at tt against
+0.99661 uA before (bias bench, schematic). The start-up and PD logic sit in
+the bottom and top rows, away from the reference, and the 10 by 10 um run
+capacitor in the top left corner.
+
+The first drawn cell missed its own row. nc left its 1 mV band again 3 to
+4 us after PD fell, when the mirror bank's wake-up logic kicked it by
+about 1.4 mV for 0.1 to 0.2 ns, so bias_settle_us read 3.67 us at tt and no
+figure at slow. The kick was there in the schematic too, where nc left the
+band about 3.7 us after the release at tt. An NMOS gate of 4 um by 12 um on
+nc (xmncdec, about 220 fF) holds the kick to 0.57 to 0.62 mV, and the row
+reads 1.91, 1.81 and 1.57 us at tt, slow and fast (``signoff run
+signoff/bias.toml``). A first try of 4 um by 8 um left 0.67 to 0.73 mV.
+
+9.2 Conveyor
+------------
+
+The input pair is split into four parallel parts of 30/2 um a side and
+drawn ABBA BAAB with a dummy at each end, inside a ptap guard ring of its
+own. The pair cascodes, the mirror load and its cascodes sit side by side,
+and each Z copy sits beside the output device that it copies. The output
+bands lie against the port columns, so X and Z stay short, and X has
+0.09 fF to en and to enb. The three 2 pF capacitors and the two nulling
+resistors, now six straight 50 um units each (77.50 kohm against 77.15 kohm
+for one 300 um device), lie above the PMOS region. The own row reads
+78.97, 81.26 and 76.34 degrees at tt, slow and fast on the extraction,
+against 79.71, 82.12 and 76.93 on the schematic (``signoff run
+signoff/ccii.toml`` and ``signoff sim signoff/ccii.toml alone
+--schematic``). The single injection of that bench reads about 1.3 degrees
+above the double injection of the loop bench at tt.
+
+Two failures were met. The ring's corners and the pair ring's side strips
+left Metal1 gaps under 0.18 um, mended with Metal1 corner squares and side
+strips that overlap the taps' Metal1. The first bench read a negative loop
+gain at 1 Hz, because the 10 ohm VCM source carried Rin's current back to
+IN and closed a second, positive loop, so the bench feeds VCM ideally.
+
+9.3 Resistor bank
+-----------------
+
+The sixteen units lie in two rows of ABCD DCBA (Rin, HP, HN and the FW main
+part), each row between dummies, so every resistor has its centroid at the
+middle of the array. Each resistor starts at its port on the upper row, runs
+down through both rows and returns to VCM. The dummies are shorted to the
+substrate ring, and LVS drops them. The 15 fine segments stand beside the
+upper row, each tap on its own Metal3 column up to the tree, whose NMOS and
+PMOS rows lie above the array, 3 um clear of the resistor links. X sits
+between VSS and VCM at a 1.2 um pitch, which brought it from 58.7 fF to
+23.5 fF.
+
+The own row load_ratio runs 30 mismatch samples at each corner, and every
+sample holds: the worst is 0.167% at fast against 0.2%, and the nominal
+values are 0.0009%, 0.052% and 0.045% at tt, slow and fast (``signoff run
+signoff/resistor_bank.toml``). A row with samples alone ran at tt only,
+which signoff reported, so the row names its three corners. The ring's side
+strips first broke Cnt.b at the corners, and stopping them 0.3 um short
+opened a pSD notch, closed by a pSD box over each side. The extraction
+carries capacitance only, so the resistance of the links (8 to 55 um of
+0.8 um Metal2, estimated at up to 0.015% of ratio) is judged by no check.
+
+9.4 Mirror bank compacted
+-------------------------
+
+The bank shrank from 52,080 um2 (142.6 by 365.2 um) to 34,450 um2 (120.2 by
+286.5 um) and its wiring from 4,179 fF to 3,262 fF, with the same rows of
+devices and every group's centroid kept. Three changes made the room.
+
+- Only the ports have spine columns, with en and enb outermost and VSS
+  between them and every other port. Every other net that leaves its band
+  rises on Metal3 over the bands at one of its own terminals, and a riser
+  of the wake-up logic keeps 3 um from a line's.
+- The Metal2 tracks of a band share rows where they do not meet in x.
+- The 16 um cascodes and the double mirror copies are drawn in two 8 um
+  fingers (ng=2 in the schematic), and narrow bands of the same kind share
+  a band: the Io cascodes with the upper cascodes and the NMOS steering
+  device, the PMOS replica with the PMOS steering device and the line feeds,
+  and the P Io units with their cascodes.
+
+Review finding L3 is mended as follows. Every N Io unit is drawn as two
+halves of 2 um, the 2Io at FW as four, point-symmetric about the middle of
+three rows, so each output has its centroid on the reference's. Each
+steering device sits between dummies of its own kind. A substrate tie ring
+of ptap surrounds the bank, tied to the VSS column at its foot and top. Z
+lies between the VDD and VCM columns, with 54.5 fF to VCM, 50.0 fF to VDD
+and 2.2 fF to HP, where it had 22.4 fF of 75.5 fF to HP. Its full-height
+column brings Z to 140 fF, within the 0.3 pF of the plan's section 3.2.
+
+A per-group centroid check (``make centroids``, part of ``make check``)
+places the bank as the script draws it and requires every group of the
+N and P mirror rows, their cascode rows and the N Io rows to have its
+centroid within 1 um of its family's. The halves of 2 um and the FW units
+of 4 um sit on one baseline, so the N Io groups lie up to 0.6 um apart in
+y. The planted fault slot_swap trades the first CM1 input unit and the
+first CM4 output unit; it passes DRC, LVS and the bank's row, and the check
+reads both groups 6.9 um off.
+
+Two failures were met. The first compact bank drew the N Io units other
+than FW's as 2 um halves beside FW's 4 um units, and FW's mean error at
+20 mV fell to -8.34% at tt (rectify bench, extracted bank), because a 2 um
+finger carries a different current density from a 4 um one, so the FW sink
+no longer copied the reference. With every N Io unit in 2 um fingers it
+reads -0.26%. The risers first took the place nearest the middle of their
+terminals, which set logic risers beside line risers over the middle bands:
+the extraction gave 6.0 fF from pio to rel1b, 5.0 fF from nio to spio and
+4.1 fF from cm4in to tm. With 3 um between the two kinds the largest is
+0.99 fF, and what remains are the sense devices' own gate-to-drain
+neighbours.
+
+9.5 Top cell and views
+----------------------
+
+The left column holds the bias cell, the conveyor and the resistor bank,
+top down, and the mirror bank stands right of it with its spine 4 um away.
+The plan's floorplan puts the bias cell between the conveyor and the
+resistor bank. Here the bias cell is on top, so X runs only 20 um from the
+conveyor to Rin in the channel and no enable crosses it. Each right-edge
+port of a leaf runs on Metal4 to the bank's spine column of its net, which
+the top cell extends upward where a wire lands, and the outputs run on
+across the bank to the right edge. The bank's VDD and VSS columns strap
+the rails. The top cell removes the leaves' labels in its own copy, so only
+its pins name nets (the bank's label FW is the top of the FW string).
+The area right of the column and above the bank, about 120 by 230 um,
+holds no device.
+
+The LEF is written by the same script: CLASS BLOCK, each pin on its metal,
+Metal1 to Metal4 obstructed over the whole macro, and Metal5 and TopMetal1
+over the MIM capacitors and their connections, grown by 0.5 um. The CDL is
+written from the schematics by ``scripts/cdl.py`` in the kit's CDL forms,
+and signoff's LVS of the top cell matches the layout against it.
+
+9.6 Whole macro and the sign-off's cost
+---------------------------------------
+
+With the four leaves extracted, one rectify run at tt and 20 mV took 110 s
+where it took 32 s with only the bank extracted, although the time points
+stayed at 3059. ngspice's default solver spent 57 s in matrix factoring
+instead of 4 s, because the extracted couplings fill in its matrix. With
+KLU the same run takes 39 s and reads the same figures to five digits, as
+did the loop bench (70.9 degrees at tt either way). KLU failed three
+benches, so they keep the default solver: the wake-up pair stopped on a too
+small time step in the reference macro's start-up at tt and 150 mV, and
+the trim bench's and the powerdown bench's operating points fell back to a
+transient one that ran for minutes. The powerdown bench with the default
+solver then found no operating point at all, since every bias is cut and
+many nodes see only leakage. A 1e14 ohm shunt on every node gives them a
+path, adds about 0.05 nA to the supply current, and reads 6.27 nA at tt
+(18 s).

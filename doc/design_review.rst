@@ -19,7 +19,8 @@ transistor cut added the cases numbered B1 to B5. The plan's sections on the
 wake-up, the gain trim and the drawn macro were reviewed in the same way
 (cases W1, W2, H1 and T1), and the review of the built circuit, model and
 drawn mirror bank added the cases M1 to M6, L1 to L3 and C1. The review of
-the wake-up sequence added the cases V1 to V5.
+the wake-up sequence added the cases V1 to V5. H1 and L3 are covered by the
+drawn macro.
 
 2. Findings
 ===========
@@ -184,9 +185,12 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        and TopMetal1, so a LEF that obstructs only Metal1 to Metal4 fails
        the LEF check and invites a short.
      - high
-     - Obstructions on Metal5 and TopMetal1 over the capacitors. This comes
-       with the drawn macro and its LEF, which are not built yet.
-     - the LEF check of the top configuration, not built yet
+     - The LEF written by ``layout/rectifier.py`` obstructs Metal1 to Metal4
+       over the whole macro and Metal5 and TopMetal1 over the capacitors and
+       their connections, grown by 0.5 um, and leaves TopMetal2 free
+       (datasheet section 9.2).
+     - the lef check of ``signoff run signoff/rectifier_macro.toml``, which
+       also finds every Metal5 and TopMetal1 shape under an obstruction
    * - T1
      - A trim code picked from a DC slope leaves out the standing-current
        residue, which takes the trimmed spread to about 0.65% against 0.5%.
@@ -273,9 +277,16 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        Z loaded on one side, and a swap of two units between groups that
        passes every check.
      - medium
-     - Compaction with every group's centroid kept and a per-group centroid
-       check. This comes with the compacted bank, which is not built yet.
-     - not built yet
+     - The bank is compacted to 34,450 um2 from 52,080 um2 (ports alone in
+       the spine, the other nets on Metal3 risers, shared track rows). Every
+       N Io unit is two 2 um halves, FW's 2Io four, point-symmetric about the
+       middle of three rows. Each steering device sits between dummies, a
+       ptap ring surrounds the bank, and Z lies between the VDD and VCM
+       columns (2.2 fF to HP where it had 22.4 fF). A per-group centroid
+       check runs on the bank as drawn (design notes section 9.4).
+     - ``make centroids`` in ``make check``, and the fault slot_swap of
+       ``signoff/mirror_bank.toml``, which it catches; DRC and LVS of the
+       same configuration
    * - C1
      - The first PD inverter drew 2.29 uA at the fast corner with PD at
        0.8 VDD, and the PD levels were timed from the supply current.

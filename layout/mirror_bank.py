@@ -69,11 +69,6 @@ UNITS = {
 # and signals, then the bias lines. Z lies between VDD and VCM, so both
 # its neighbours are quiet. Every other net that leaves its band rises on
 # Metal3 over the bands.
-# Nets that swing rail to rail: the wake-up sequence. Their risers keep
-# LOGIC_CLEAR from every line's.
-LOGIC = {"rel1", "rel1b", "hold", "holdn", "snio", "sncas", "spio", "spcas", "tm", "sb", "scm3", "scm4",
-         "niook", "ncasok", "linesb", "tmb", "rel1_p", "cm4ok", "line1", "line2", "line3", "set1", "set2"}
-
 PORTS = ["en", "enb", "VSS", "VDD", "Z", "VCM", "HP", "HN", "FW", "nb", "pb", "nc", "pc"]
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
@@ -439,8 +434,7 @@ def make_dummy(drawing, unit, number):
     kind, w, l, ng = UNITS[unit]
     if unit in (DEVICES[name][0] for name in SPLIT + HALVES):
         w, ng = w / ng, 1
-    rail = RAIL[kind]
-    return Device(drawing, f"dummy{number}", kind, w, l, ng, (rail, rail, rail))
+    return Device(drawing, f"dummy{number}", kind, w, l, ng, (RAIL[kind],) * 3)
 
 
 def split_parts(drawing, name):
@@ -483,18 +477,13 @@ class Track:
 
 class Band:
     def __init__(self, drawing, name, kind, segments, y0):
-        self.drawing = drawing
-        self.name = name
-        self.kind = kind
-        self.rail = RAIL[kind]
+        self.drawing, self.name, self.kind, self.rail = drawing, name, kind, RAIL[kind]
         self.devices = []
         for dummy_unit, slots in segments:
             ends = [None] if dummy_unit else []
             for slot in ends + slots + ends:
-                if slot is None:
-                    self.devices.append(make_dummy(drawing, dummy_unit, len(self.devices)))
-                else:
-                    self.devices.append(make_device(drawing, slot))
+                self.devices.append(make_device(drawing, slot) if slot else
+                                    make_dummy(drawing, dummy_unit, len(self.devices)))
 
         # side by side, bounding boxes touching
         cursor = 0.0
@@ -504,8 +493,7 @@ class Band:
         self.right = self.tap_right = cursor
         self.y0 = y0
 
-        self.sd_tracks = {}
-        self.gate_tracks = {}
+        self.sd_tracks, self.gate_tracks = {}, {}
         for device in self.devices:
             for x, net in device.terminals():
                 if net != self.rail:
@@ -520,22 +508,13 @@ class Band:
         # rows of tracks, then the devices between them
         tap_top = self.y0 + TAP_LENGTH[self.kind]
         self.taps = [(self.y0, tap_top)]
-        sd_rows = pack(self.sd_tracks.values())
-        first = tap_top + CHANNEL_CLEAR
-        for row, tracks in enumerate(sd_rows):
-            for track in tracks:
-                track.y = first + row * TRACK_PITCH
-        self.base = snap(max(first + (len(sd_rows) - 1) * TRACK_PITCH + DEVICE_CLEAR, tap_top + MIN_CHANNEL))
+        last = pack(self.sd_tracks.values(), tap_top + CHANNEL_CLEAR)
+        self.base = snap(max(last + DEVICE_CLEAR, tap_top + MIN_CHANNEL))
         for device in self.devices:
             device.y = self.base - device.activ.bottom
 
         self.bar_top = max(device.bar()[0].top for device in self.devices)
-        gate_rows = pack(self.gate_tracks.values())
-        first = self.bar_top + CHANNEL_CLEAR
-        for row, tracks in enumerate(gate_rows):
-            for track in tracks:
-                track.y = first + row * TRACK_PITCH
-        self.top = first + max(len(gate_rows) - 1, 0) * TRACK_PITCH + BAND_CLEAR
+        self.top = pack(self.gate_tracks.values(), self.bar_top + CHANNEL_CLEAR) + BAND_CLEAR
 
     def close(self):
         # a second tap over the last band of a kind
@@ -592,17 +571,17 @@ class Band:
         return track
 
 
-def pack(tracks):
-    # left edge first: each track takes the lowest row it fits in
+def pack(tracks, first):
+    # Left edge first: each track takes the lowest row it fits in, and
+    # the rows stand TRACK_PITCH apart from first. Gives the last row's y.
     rows = []
     for track in sorted(tracks, key=lambda track: (track.left, track.net)):
-        for row in rows:
-            if row[-1].right + TRACK_GAP <= track.left:
-                row.append(track)
-                break
-        else:
-            rows.append([track])
-    return rows
+        row = next((row for row in rows if row[-1].right + TRACK_GAP <= track.left), None)
+        if row is None:
+            rows.append(row := [])
+        row.append(track)
+        track.y = first + rows.index(row) * TRACK_PITCH
+    return first + max(len(rows) - 1, 0) * TRACK_PITCH
 
 
 # ----------------------------------------------------------------------
@@ -646,14 +625,16 @@ def group_of(name):
 
 def centroid_errors(bands):
     placed = {device.name: device.centre for band in bands for device in band.devices}
+
+    def centre(names):
+        return [sum(placed[name][axis] for name in names) / len(names) for axis in (0, 1)]
+
     errors = []
     for family, slots in FAMILIES.items():
         names = [slot for slot in slots if slot]
-        middle = [sum(placed[name][axis] for name in names) / len(names) for axis in (0, 1)]
         for group in sorted({group_of(name) for name in names}):
-            members = [name for name in names if group_of(name) == group]
-            centre = [sum(placed[name][axis] for name in members) / len(members) for axis in (0, 1)]
-            offset = max(abs(centre[axis] - middle[axis]) for axis in (0, 1))
+            members = centre([name for name in names if group_of(name) == group])
+            offset = max(abs(members[axis] - centre(names)[axis]) for axis in (0, 1))
             if offset > CENTROID_TOLERANCE:
                 errors.append(f"{family}: {group} is centred {offset:.3f} um off the family's centroid")
     return errors
@@ -685,13 +666,15 @@ def build():
     spine = {net: -TAP_OVERHANG - SPINE_CLEAR - (len(PORTS) - 1 - index) * SPINE_PITCH
              for index, net in enumerate(PORTS)}
 
-    # each riser at one of its net's terminals, clear of the risers beside
-    # it, and farther from a riser of the other kind, logic or line
-    spans = {}
+    # Each riser stands at one of its net's terminals, clear of the risers
+    # beside it. The wake-up logic's nets, found only in the sense, switch
+    # and logic bands, keep LOGIC_CLEAR from every line's.
+    spans, lines = {}, set(spine)
     for index, band in enumerate(bands):
         for track in band.tracks():
-            low, high = spans.get(track.net, (index, index))
-            spans[track.net] = (min(low, index), max(high, index))
+            spans[track.net] = (min(spans.get(track.net, (index,))[0], index), index)
+            if not any(kind in band.name for kind in ("sense", "switch", "logic")):
+                lines.add(track.net)
     risers = {}
     for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
         low, high = spans[net]
@@ -702,7 +685,7 @@ def build():
         candidates += [snap(candidates[0] + step * SPINE_PITCH / 2)
                        for step in range(int((candidates[-1] - candidates[0]) / SPINE_PITCH * 2))]
         for x in sorted(candidates, key=lambda x: abs(x - middle)):
-            if all(abs(x - other) >= (LOGIC_CLEAR if (net in LOGIC) != (name in LOGIC) else SPINE_PITCH)
+            if all(abs(x - other) >= (LOGIC_CLEAR if (net in lines) != (name in lines) else SPINE_PITCH)
                    or spans[name][1] < low or spans[name][0] > high for name, other in risers.items()):
                 risers[net] = x
                 break
@@ -794,6 +777,9 @@ def main(arguments):
     if len(arguments) != 1:
         print("usage: mirror_bank.py OUT.gds | --centroids", file=sys.stderr)
         return 2
+    target = pathlib.Path(arguments[0])
+    if not check_only:
+        target.unlink(missing_ok=True)  # an old layout must not outlive a failed run
 
     differences = schematic_differences()
     if differences:
@@ -810,9 +796,6 @@ def main(arguments):
         print(f"mirror_bank: {len(errors)} groups off their family's centroid in {len(FAMILIES)} families")
         return 1 if errors else 0
 
-    # an old layout must not outlive a failed run
-    target = pathlib.Path(arguments[0])
-    target.unlink(missing_ok=True)
     found = rules.check_cell(drawing.layout, drawing.top)
     if found:
         rules.report(found, sys.stderr)
@@ -822,8 +805,7 @@ def main(arguments):
     drawing.write(target)
     box = drawing.top.dbbox()
     print(f"mirror_bank: {len(bands)} bands, {box.width():.1f} x {box.height():.1f} um "
-          f"({box.width() * box.height():.0f} um2), replicas in {drawing.parts['xrepn']} and "
-          f"{drawing.parts['xrepp']} parts, written to {target}")
+          f"({box.width() * box.height():.0f} um2), written to {target}")
     return 0
 
 

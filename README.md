@@ -17,10 +17,11 @@ half-wave (HP), negative half-wave (HN) and full-wave (FW) outputs at unity
 gain about VCM. A beta-multiplier reference with its own start-up biases the
 macro, and PD cuts every bias. As the macro wakes, its outputs are held at
 VCM and released in two steps sensed from the circuit's state, so they join
-their settled waveform without an excursion. The mirror bank, with its
-steering pair, replicas, mirrors, cancellation sources and wake-up sequence,
-is drawn in common-centroid rows by a klayout.db script and simulated from
-its extraction.
+their settled waveform without an excursion. The whole macro is drawn:
+each of its four leaves by a klayout.db script of its own with the kit's
+PCells, in common-centroid rows, and the top cell, which places and wires
+them, with its LEF and a CDL netlist. Every row is judged on the
+extraction of the four leaves.
 
 ```
  IN --[Y  ccii  X]--+-- Rin 10k -- VCM
@@ -152,10 +153,12 @@ early_release fault (six wake-up runs, 9 minutes), the startup bench
 The plot is made by `make demo` from the schematic at tt, 3.3 V, 27 C and
 100 mV peak.
 
-![Mirror bank layout](doc/plots/mirror_bank.png)
+![Macro layout](doc/plots/rectifier.png)
 
-The layout plot is made by `make doc/plots/mirror_bank.png` from
-build/gds/mirror_bank.gds, which `make layout` draws.
+The layout plot is made by `make doc/plots/rectifier.png` from
+build/gds/rectifier.gds, which `make layout` draws: the bias cell, the
+conveyor and the resistor bank in the left column, top down, and the mirror
+bank on the right (datasheet section 9).
 
 ## 2. Pins
 
@@ -174,8 +177,8 @@ The macro has the pins below. PD is a CMOS input on the same supply.
 
 ## 3. Contents
 
-The cells are hand-written SPICE subcircuits, one a file. The mirror bank is
-also drawn, by a script that places the kit's PCells.
+The cells are hand-written SPICE subcircuits, one a file. Each is also
+drawn, by a script that places the kit's PCells.
 
 | Path | Contents |
 |---|---|
@@ -184,7 +187,13 @@ also drawn, by a script that places the kit's PCells.
 | netlist/mirror_bank.spice | steering pair and replicas, CM1 to CM4, Io diodes, standing and cancellation sources, the wake-up sequence and output holds |
 | netlist/resistor_bank.spice | Rin and the HP and HN loads, 10 kohm rppd from identical units, and the FW string with its 16 taps and the TRIM tree |
 | netlist/rectifier.spice | the top, which only wires the four cells |
-| layout/mirror_bank.py | the mirror bank's layout, in common-centroid rows of unit devices |
+| layout/bias.py | the bias cell's layout, the reference pair in common centroid |
+| layout/ccii.py | the conveyor's layout, the input pair in common centroid inside its guard ring, the Miller capacitors |
+| layout/mirror_bank.py | the mirror bank's layout, in common-centroid rows of unit devices, and its per-group centroid check |
+| layout/resistor_bank.py | the resistor bank's layout, Rin and the loads interdigitated, the FW string and its tree |
+| layout/rectifier.py | the macro's top cell, which places the four leaves and wires them, and its LEF |
+| layout/draw.py | the kit's PCells, layers and shapes, shared by the layout scripts |
+| scripts/cdl.py | the macro's CDL netlist, written from the subcircuits |
 | layout/rules.py | the latch-up reach (LU.b) of every part of N+ to a contacted substrate tie, measured on a layout. The wide-line spacing is judged by the kit's DRC deck, which signoff runs |
 | bench/ | ngspice testbenches, one for each group of rows, and the block benches; bench/measure holds their measurements |
 | bench/trim_search.py, bench/trim_code.py | the trim search, a command bench over 30 mismatch samples, and its code picker |
@@ -215,14 +224,15 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the model's tests, the trim picker's tests, and a read of each configuration |
-| `make layout` | draws the mirror bank to build/gds/mirror_bank.gds, checking the latch-up reach as it draws (the wide-line spacing is judged by the kit's DRC deck that signoff runs) |
+| `make check` | the test command: known-answer cases of every measurement, the rule-check cases, the mirror bank's centroid check, the model's tests, the trim picker's tests, and a read of each configuration |
+| `make layout` | draws the four leaves and the top cell to build/gds/, checking each leaf's latch-up reach as it draws, and writes build/lef/rectifier.lef and build/cdl/rectifier.cdl |
+| `make centroids` | places the mirror bank and checks that every matched group has its centroid on its family's |
 | `make signoff` | `signoff run` whole on each configuration in signoff/ |
 | `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 15 minutes) |
 | `make curves` | the datasheet's curves and model sweeps at tt, outside CI (the model sweep alone took 9 minutes) |
 | `make model-params` | the model bench at tt, slow and fast at 20 and 150 mV, and the trim bench at each corner, and the per-corner parameter files, outside CI (about 15 minutes) |
 | `make demo` | the rectify bench at tt and 100 mV peak, plotted to doc/plots/rectify_tt.png |
-| `make doc/plots/mirror_bank.png` | the layout plot |
+| `make doc/plots/rectifier.png`, `make doc/plots/mirror_bank.png` | the layout plots |
 | `.ci/run` | what CI runs: `make check`, `make layout`, the pending list, then `signoff run` on every configuration |
 
 While designing, one bench runs at one corner with
