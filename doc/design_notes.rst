@@ -1260,7 +1260,7 @@ neighbours.
 The left column holds the bias cell, the conveyor and the resistor bank,
 top down, and the mirror bank stands right of it with its spine 4 um away.
 The plan's floorplan puts the bias cell between the conveyor and the
-resistor bank. Here the bias cell is on top, so X runs only 20 um from the
+resistor bank. Here the bias cell is on top, so X runs only 19 um from the
 conveyor to Rin in the channel and no enable crosses it. Each right-edge
 port of a leaf runs on Metal4 to the bank's spine column of its net, which
 the top cell extends upward where a wire lands, and the outputs run on
@@ -1269,6 +1269,26 @@ the rails. The top cell removes the leaves' labels in its own copy, so only
 its pins name nets (the bank's label FW is the top of the FW string).
 The area right of the column and above the bank, about 120 by 230 um,
 holds no device.
+
+The rectifier configuration simulates the four extracted leaves with
+estimated loads on the nets between them (``netlist/rectifier.spice``). The
+table compares those loads with the top cell's own wiring, the whole
+macro's extraction less the four leaves' (``signoff extract`` on each
+configuration). Every estimate covers the drawn wiring except enb's, which
+is 6.6 fF over its estimate on a rail-to-rail enable.
+
+==========  ===========  =============
+Net         Estimate     Top wiring
+==========  ===========  =============
+X           20 fF        4.8 fF
+Z           15 fF        2.5 fF
+HP, HN      30 fF        15.8, 15.3 fF
+fwtop       30 fF        2.7 fF
+VCM         40 fF        24.0 fF
+nb, pb      40 fF        25.7, 39.7 fF
+nc, pc      40 fF        40.0, 26.2 fF
+en, enb     30 fF        22.2, 36.6 fF
+==========  ===========  =============
 
 The LEF is written by the same script: CLASS BLOCK, each pin on its metal,
 Metal1 to Metal4 obstructed over the whole macro, and Metal5 and TopMetal1

@@ -79,7 +79,11 @@ def read_leaves(layout, folder):
 
 
 def port_columns(layout, cell):
-    """Each labelled port of a leaf with its Metal3 column, in the leaf's um."""
+    """Each labelled port of a leaf as its column's span at the label's x.
+
+    A port labelled twice (the conveyor's two VSS columns) keeps its
+    rightmost column.
+    """
     metal3 = layout.layer(*LAYERS["Metal3"])
     shapes = db.Region(cell.begin_shapes_rec(metal3)).merged()
     ports = {}
@@ -88,14 +92,14 @@ def port_columns(layout, cell):
         shape = iterator.shape()
         if shape.is_text():
             text = shape.text.transformed(iterator.trans())
-            point = db.Point(text.x, text.y)
-            found = [polygon.bbox() for polygon in shapes.each() if polygon.bbox().contains(point)]
-            if not found:
+            found = shapes.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+            if found.is_empty():
                 raise ValueError(f"{cell.name}: the label {text.string} is on no Metal3")
-            box = found[0].to_dtype(layout.dbu)
-            if text.string in ports and ports[text.string].center().x > box.center().x:
-                box = ports[text.string]
-            ports[text.string] = max(box, ports.get(text.string, box), key=lambda item: item.center().x)
+            span = found.bbox().to_dtype(layout.dbu)
+            x = text.x * layout.dbu
+            box = db.DBox(x - COLUMN_PAD / 2, span.bottom, x + COLUMN_PAD / 2, span.top)
+            if text.string not in ports or box.left > ports[text.string].left:
+                ports[text.string] = box
         iterator.next()
     return ports
 
