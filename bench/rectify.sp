@@ -24,7 +24,7 @@ cfw   fw    0     1p
 .option method=gear reltol=1e-4 klu
 .control
 save v(fw) v(hp) v(hn) v(vcm) i(vdd)
-tran 10n 61u 0 20n
+tran 10n 41u 0 20n
 .endc
 .include bench/measure/rectify.inc
 .end

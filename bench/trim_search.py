@@ -73,7 +73,9 @@ chp   hp    0     1p
 chn   hn    0     1p
 cfw   fw    0     1p
 
-.option method=gear reltol=1e-4 klu
+* A 1e12 ohm shunt on every node carries one mismatch sample past a too
+* small time step 2.4 us into its wake, with either solver.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save v(fw) v(vcm)
 tran 10n {stop + 1:g}u 0 20n

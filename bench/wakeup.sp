@@ -12,7 +12,7 @@ vpd   pd    0     pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
 .control
 save v(fw) v(vcm) v(fwr) v(vcmr) v(vdd) v(xdut.x) v(xref.x)
 save v(xdut.xcore.xmb.rel1) v(xdut.xcore.xmb.hold)
-tran 10n 71u 0 20n
+tran 10n 51u 0 20n
 set release = 20u
 .endc
 .include bench/wakeup_pair.inc

@@ -666,6 +666,16 @@ The trim search runs one period from 10 us after a release at 2 us (section
 8.2). A trim bench run is one DC sweep (section 8.2). README section 1
 gives the time of the sign-off run.
 
+With the four leaves extracted the first sign-off took 43.7 minutes and
+189.6 core-minutes, with two to three other simulations running beside it
+for its first half, so the benches were shortened again (section 9.6).
+The rectify bench measures over the second period alone and ends at 41 us,
+with the positive and negative lobes of that period. The wake-up benches
+compare the released macro with the reference over one period, 10 to 30 us
+after the release, instead of two, and end at 51 us (54 us for the
+restart). The known-answer cases that test a transient too short for the
+window were shortened with them.
+
 5. Departures from the plan
 ===========================
 
@@ -1313,3 +1323,17 @@ solver then found no operating point at all, since every bias is cut and
 many nodes see only leakage. A 1e14 ohm shunt on every node gives them a
 path, adds about 0.05 nA to the supply current, and reads 6.27 nA at tt
 (18 s).
+
+The first sign-off with the four leaves extracted found two runs that
+stopped on a too small time step at VCM a few microseconds into a wake:
+one mismatch sample of the trim search (KLU, and the default solver
+alike) and the early_release fault's wake-up run at slow and 150 mV. A
+1e12 ohm shunt on every node carries both through (fw_err_pct -0.143% for
+the sample, and wake_margin -2.86 us for the fault, which it catches). It
+adds 1.65 pA a node at most, so the trim search and the wake-up benches
+take it, and no bench that reads a current below a microampere does. The
+same run showed that the startup_gate and tree_swap faults had patched the
+schematics only, while the rows simulated the layouts drawn before the
+patch, so startup_gate was not caught and tree_swap no longer applied to
+the edited resistor bank. Both now rebuild the layout, which the bias and
+resistor bank scripts draw from the patched schematic's nets.

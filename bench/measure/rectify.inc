@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------
 * rectify.inc
-* Means of the rectified outputs over two periods
+* Means of the rectified outputs over one period
 * ----------------------------------------------------------------------
-* Needs a transient past 60 us of a 50 kHz sine starting at zero phase,
+* Needs a transient past 40 us of a 50 kHz sine starting at zero phase,
 * the vector peak (input peak in V), nodes fw, hp, hn, vcm and the source
 * vdd. Means are taken on a uniform grid, because meas avg is biased by
 * about one time step at the window ends, 0.2% of a lobe here.
@@ -10,8 +10,7 @@
 * in the input's other half-periods, so a swapped pair reads 100%.
 * The first period is left for the macro to settle from its operating
 * point. Means over 20 to 40 us and over 60 to 100 us agreed within
-* 0.00001 points at tt and 150 mV, so the window is the second and third
-* periods.
+* 0.00001 points at tt and 150 mV, so the window is the second period.
 .control
 let fwdev = v(fw) - v(vcm)
 let hpdev = v(hp) - v(vcm)
@@ -19,23 +18,21 @@ let hndev = v(vcm) - v(hn)
 let isup  = -i(vdd)
 linearize fwdev hpdev hndev isup
 
-* window edges on the grid, second and third periods
+* window edges on the grid, second period
 let dt    = time[1] - time[0]
 let n0    = floor(20u / dt + 0.5)
 let n1    = floor(30u / dt + 0.5)
 let n2    = floor(40u / dt + 0.5)
-let n3    = floor(50u / dt + 0.5)
-let n4    = floor(60u / dt + 0.5)
 
-if length(time) le n4
-  echo "rectify: the transient ends before 60 us, no figure printed"
+if length(time) le n2
+  echo "rectify: the transient ends before 40 us, no figure printed"
 else
-  let fwavg    = mean(fwdev[n0, n4 - 1])
-  let hpavg    = mean(hpdev[n0, n4 - 1])
-  let hnavg    = mean(hndev[n0, n4 - 1])
-  let iavg     = mean(isup[n0, n4 - 1])
-  let poslobe  = (mean(fwdev[n0, n1 - 1]) + mean(fwdev[n2, n3 - 1])) / 2
-  let neglobe  = (mean(fwdev[n1, n2 - 1]) + mean(fwdev[n3, n4 - 1])) / 2
+  let fwavg    = mean(fwdev[n0, n2 - 1])
+  let hpavg    = mean(hpdev[n0, n2 - 1])
+  let hnavg    = mean(hndev[n0, n2 - 1])
+  let iavg     = mean(isup[n0, n2 - 1])
+  let poslobe  = mean(fwdev[n0, n1 - 1])
+  let neglobe  = mean(fwdev[n1, n2 - 1])
 
   let fw_err   = 100 * (fwavg / (2 * peak / pi) - 1)
   let hp_err   = 100 * (hpavg / (peak / pi) - 1)
@@ -51,10 +48,10 @@ else
   * area in the wrong half-periods against the whole
   let hpabs    = abs(hpdev)
   let hnabs    = abs(hndev)
-  let hpall    = mean(hpabs[n0, n4 - 1]) * (n4 - n0)
-  let hnall    = mean(hnabs[n0, n4 - 1]) * (n4 - n0)
-  let hpneg    = mean(hpabs[n1, n2 - 1]) * (n2 - n1) + mean(hpabs[n3, n4 - 1]) * (n4 - n3)
-  let hnpos    = mean(hnabs[n0, n1 - 1]) * (n1 - n0) + mean(hnabs[n2, n3 - 1]) * (n3 - n2)
+  let hpall    = mean(hpabs[n0, n2 - 1]) * (n2 - n0)
+  let hnall    = mean(hnabs[n0, n2 - 1]) * (n2 - n0)
+  let hpneg    = mean(hpabs[n1, n2 - 1]) * (n2 - n1)
+  let hnpos    = mean(hnabs[n0, n1 - 1]) * (n1 - n0)
   if hpall gt 0
     let hp_wrong = 100 * hpneg / hpall
     echo "hp_wrong_pct = $&hp_wrong"

@@ -3,7 +3,7 @@
 * Released output against a macro that never slept
 * ----------------------------------------------------------------------
 * Needs the variable release (the time at which PD starts to fall), a
-* transient past 50 us after it, the vector peak, and nodes fw, vcm
+* transient past 30 us after it, the vector peak, and nodes fw, vcm
 * (released macro) and fwr, vcmr (reference macro). The reference must
 * itself rectify within 3% or no figure is printed. The wake-up time runs
 * from the release to the first grid point after the last one where the
@@ -23,12 +23,12 @@ end
 let dt     = time[1] - time[0]
 let nrel   = floor(trel / dt + 0.5)
 let n0     = floor((trel + 10u) / dt + 0.5)
-let n1     = floor((trel + 50u) / dt + 0.5)
+let n1     = floor((trel + 30u) / dt + 0.5)
 if trel le 0
   echo "wakeup: no release time set after the start of the run, no figure printed"
 else
   if length(time) le n1
-    echo "wakeup: the transient ends before 50 us after the release, no figure printed"
+    echo "wakeup: the transient ends before 30 us after the release, no figure printed"
   else
     let referr = 100 * (mean(refdev[n0, n1 - 1]) / (2 * peak / pi) - 1)
     if abs(referr) gt 3

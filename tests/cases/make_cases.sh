@@ -78,7 +78,7 @@ rectify_case rectify_leak     "abs($X)" "max($X,0) + 0.01*{amp}" "min($X,0) - 0.
 # without a division by zero, which would void the run.
 rectify_case rectify_dead     "abs($X)" "0" "min($X,0)" 61u \
   "hp_err_pct -100 0.01" "hn_err_pct 0 0.01" "hn_wrong_pct 0 0.001"
-rectify_case rectify_short    "abs($X)" "max($X,0)" "min($X,0)" 55u "none"
+rectify_case rectify_short    "abs($X)" "max($X,0)" "min($X,0)" 35u "none"
 
 # ----------------------------------------------------------------------
 # Dead zone
@@ -369,7 +369,7 @@ wake wakeup_outside    20u 71u "$FOLLOW" \
   "0 0 15u 0 15.01u 80m 15.3u 80m 15.31u 0 19.6u 0 19.61u -50m 19.94u -50m 19.95u 0 20u 0 25u 0 25.01u 3m 25.3u 3m 25.31u 0 30u 0 30.05u 0 30.06u -50m 30.4u -50m 30.41u 0 30.5u 0 30.51u 60m 30.8u 60m 30.81u 0" \
   "wake_over_mv 3 0.001" "wake_under_mv 0 0.001"
 
-wake wakeup_short      20u 69u "$FOLLOW" "0 0 20u 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0 30u 0" "none"
+wake wakeup_short      20u 49u "$FOLLOW" "0 0 20u 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0 30u 0" "none"
 wake wakeup_norelease  -   71u "$FOLLOW" "0 0 20u 0 21u 0 21.01u 40m 21.3u 40m 21.31u 0 30u 0" "none"
 
 # Released at 23 us after a first wake from 20 us. The first wake's pulse
@@ -381,7 +381,7 @@ restart restart_over   23u 74u "$FOLLOW" \
 restart restart_sag    23u 74u "$HELD23" \
   "0 0 21u 0 21.01u -50m 21.5u -50m 21.51u 0 25u 0 25.01u -14m 25.4u -14m 25.41u 0" \
   "wake_under_mv -14 0.001" "wake_over_mv 0 0.001"
-restart restart_short  23u 72u "$FOLLOW" \
+restart restart_short  23u 52u "$FOLLOW" \
   "0 0 21u 0 21.01u 80m 21.3u 80m 21.31u 0 23u 0 24u 0 24.01u 12m 24.3u 12m 24.31u 0 30u 0" "none"
 
 # ----------------------------------------------------------------------
