@@ -322,6 +322,13 @@ more than 2.6 points. Section 3.2 gives the spread behind the miss.
 3.2 Mismatch spread
 -------------------
 
+The spread, noise and supply-rejection figures of sections 3.2 to 3.4 come
+from runs made with the mirror bank extracted and the other cells from
+their schematics, before the bias cell, the conveyor and the resistor bank
+were drawn and the mirror bank compacted. They were not made again on the
+drawn macro. The FW mean error at 20 mV over 30 samples is also a row of
+section 3.1, which gives it on the drawn macro.
+
 The specification asks for nominal devices except in the offset rows, but
 mismatch moves the small-signal figures by far more than the corners do.
 The table gives the spread over 30 samples at tt, from ``signoff sim
@@ -754,7 +761,7 @@ is 4% and 7% above 1 at 500 kHz at tt). It compiles with ``iverilog -g2012
 
 The parameters come from the model bench of ``signoff/rectifier.toml``
 (``model/characterise.py``), which runs the whole macro at the corner
-being judged with the mirror bank extracted. Each transient starts as the
+being judged with the four leaves extracted. Each transient starts as the
 wakeup bench does, with the supply ramped from 0 V in 1 us with PD high
 and PD released at 20 us, and the model's own bench does the same, with
 VCM fed through 10 ohm in both. The runs give the parameters as follows.
@@ -776,7 +783,7 @@ VCM fed through 10 ohm in both. The runs give the parameters as follows.
   transient mean.
 
 ``make model-params`` runs the model bench at tt, slow and fast at 20 and
-150 mV (about 15 minutes) and writes ``model/rectifier_tt.svh``,
+150 mV (about 25 minutes) and writes ``model/rectifier_tt.svh``,
 ``rectifier_slow.svh`` and ``rectifier_fast.svh``. Their t_wake is the
 longer of the two levels', so the model never wakes before the
 transistors. The tt file sets the module's defaults, and another corner is
@@ -786,25 +793,25 @@ its file. The table gives the files' values.
 =================  =========  =========  =========
 Parameter          slow       tt         fast
 =================  =========  =========  =========
-G_P                0.99936    0.99990    1.00032
+G_P                0.99935    0.99990    1.00032
 G_N                0.99942    0.99993    1.00043
 os (mV)            0.0034     0.0057     0.0136
-e_FW (mV)          -0.0016    0.0000     0.0065
-e_HP (mV)          0.0013     0.0025     0.0099
-e_HN (mV)          0.0032     0.0036     0.0070
+e_FW (mV)          -0.0017    -0.0001    0.0064
+e_HP (mV)          0.0014     0.0027     0.0102
+e_HN (mV)          0.0037     0.0041     0.0077
 V_round (mV)       0.066      0.092      0.131
 X_cross (mV)       0.094      0.125      0.170
-T_cross (ns)       693        506        379
-T_lead (ns)        41.8       41.8       39.9
-tau (ns)           57.4       52.9       50.1
-t_wake (us)        6.34       5.64       4.84
+T_cross (ns)       1043       741        532
+T_lead (ns)        43.8       42.9       39.9
+tau (ns)           59.8       55.1       52.2
+t_wake (us)        5.21       4.55       3.87
 TRIM_STEP (%)      0.3943     0.4004     0.4058
 =================  =========  =========  =========
 
 The model is compared with the transistors by the same bench at the same
 stimulus. The table gives the figures of the ``make model-params`` runs
 (``signoff sim signoff/rectifier.toml model --corner C --at
-amp=0.02,0.15``, extracted mirror bank). The rows model_agreement,
+amp=0.02,0.15``, the four leaves extracted). The rows model_agreement,
 model_hp_mean, model_hn_mean, model_wake, model_fw_fast and model_fw_low
 judge them at tt. A difference in points is the model's mean less the
 transistors', against the ideal mean.
@@ -812,21 +819,21 @@ transistors', against the ideal mean.
 =============================================  =============  =============  =============
 Figure                                         slow           tt             fast
 =============================================  =============  =============  =============
-Mean FW against transistors (%), 20 / 150 mV   -0.11 / -0.04  -0.07 / -0.03  -0.04 / -0.01
-Mean HP difference (points), 20 / 150 mV       -0.17 / -0.09  -0.07 / -0.03  0.02 / 0.04
-Mean HN difference (points), 20 / 150 mV       0.16 / 0.14    0.08 / 0.07    0.00 / 0.00
-Transistors' wake-up (us), 20 / 150 mV         6.34 / 6.20    5.64 / 5.50    4.84 / 4.70
-Model's wake-up, later by (us)                 0.22           0.21           0.20
-FW error at 500 kHz, 100 mV, transistors (%)   2.05           2.03           1.88
-FW error at 1 mV, 50 kHz, transistors (%)      -0.22          1.15           3.99
-FW error at 1 mV, 50 kHz, model (%)            -0.53          0.94           3.83
+Mean FW against transistors (%), 20 / 150 mV   -0.13 / -0.05  -0.08 / -0.03  -0.03 / -0.01
+Mean HP difference (points), 20 / 150 mV       -0.19 / -0.09  -0.08 / -0.03  0.02 / 0.04
+Mean HN difference (points), 20 / 150 mV       0.18 / 0.14    0.09 / 0.07    -0.01 / 0.00
+Transistors' wake-up (us), 20 / 150 mV         5.21 / 5.20    4.55 / 4.55    3.87 / 3.86
+Model's wake-up, later by (us)                 0.24           0.22           0.21
+FW error at 500 kHz, 100 mV, transistors (%)   1.88           1.84           1.65
+FW error at 1 mV, 50 kHz, transistors (%)      -1.06          0.54           3.56
+FW error at 1 mV, 50 kHz, model (%)            -1.49          0.32           3.45
 =============================================  =============  =============  =============
 
 The model's mean FW at 500 kHz meets the transistors' within 0.0001 points
 at every corner, because T_lead is fitted there, so that point checks the
 fit and not the model. The 1 mV point is not fitted, and the model meets it
-within 0.31 points. The model enters its 2% band about four time constants
-after t_wake, so it wakes 0.20 to 0.22 us after the transistors and never
+within 0.43 points. The model enters its 2% band about four time constants
+after t_wake, so it wakes 0.21 to 0.24 us after the transistors and never
 before them. TRIM_STEP is the mean step of the trim bench at the corner.
 
 The sweep bench (``make curves``, tt) gives the model's mean FW error
@@ -836,7 +843,8 @@ transistors.
 
 The table gives the sweep bench's run (``scripts/curves.sh sweep``, that
 is ``signoff sim bench/datasheet.toml sweep --corner tt``, extracted mirror
-bank).
+bank), made with the model's earlier parameters before the other leaves
+were drawn, and not made again.
 
 ===========================  ==================  ========================
 Input                        Model, error (%)    Transistors, error (%)

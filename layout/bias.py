@@ -11,7 +11,7 @@ import pya
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import rules  # noqa: E402
-from draw import Drawing, length, micrometres, snap, subcircuit_lines  # noqa: E402
+from draw import Drawing, Mos, length, micrometres, snap, subcircuit_lines  # noqa: E402
 
 NETLIST = pathlib.Path(__file__).resolve().parent.parent / "netlist" / "bias.spice"
 CELL = "bias"
@@ -59,15 +59,7 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 # Drawing rules, um
 # ----------------------------------------------------------------------
 
-CONT              = 0.16
-CONT_METAL        = 0.05                    # Metal1 endcap over a contact
 VIA               = 0.19
-POLY_ENDCAP       = 0.18                    # gate past Activ, as the PCells draw it
-BAR_HEIGHT        = 0.40
-BAR_CONT          = 0.12
-BAR_METAL         = 0.26
-METAL1_SPACE      = 0.18
-STRAP             = 0.26
 TRACK             = 0.30
 TRACK_PITCH       = 0.56
 INNER_PITCH       = 0.60
@@ -150,62 +142,6 @@ class Track:
         self.vias = []
 
 
-class Device:
-    """One MOS PCell instance, its nets and the geometry that wiring needs."""
-
-    def __init__(self, drawing, name, kind, w, l, ng, nets):
-        finger = w / ng
-        if finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
-            raise ValueError(f"{name}: the PCell draws no contacts in a {finger:g} um finger")
-        self.name = name
-        self.kind = kind
-        self.drain, self.gate, self.source = nets
-        self.cell = drawing.pcell("nmosHV" if kind == "nmos" else "pmosHV", w=length(w), l=length(l), ng=ng)
-        self.bbox = self.cell.dbbox()
-        self.activ = max(drawing.shapes_of(self.cell, "Activ"), key=lambda box: box.area())
-        self.columns = sorted({(box.center().x, box.top) for box in drawing.shapes_of(self.cell, "Metal1")})
-        self.fingers = sorted((box.left, box.right) for box in drawing.shapes_of(self.cell, "GatPoly"))
-        if len(self.columns) != ng + 1 or len(self.fingers) != ng:
-            raise ValueError(f"{name}: the PCell drew {len(self.columns)} contact columns and "
-                             f"{len(self.fingers)} gates for {ng} fingers")
-        self.x = 0.0
-        self.y = 0.0
-
-    @property
-    def dummy(self):
-        return self.drain == self.gate == self.source
-
-    @property
-    def column_top(self):
-        return self.y + max(top for _, top in self.columns)
-
-    def terminals(self):
-        # the PCells start with a source column and alternate
-        return [(self.x + x, self.source if index % 2 == 0 else self.drain)
-                for index, (x, _) in enumerate(self.columns)]
-
-    def bar(self):
-        """Poly bar over the finger ends, its contacts and its Metal1."""
-        activ_top = self.y + self.activ.top
-        left = self.x + self.fingers[0][0]
-        right = self.x + self.fingers[-1][1]
-        middle = (left + right) / 2
-        half = max((right - left) / 2, CONT / 2 + BAR_CONT)
-        poly = pya.DBox(middle - half, activ_top + POLY_ENDCAP, middle + half,
-                        activ_top + POLY_ENDCAP + BAR_HEIGHT)
-        contacts = [self.x + (finger_left + finger_right) / 2 for finger_left, finger_right in self.fingers]
-        cont_y = poly.center().y
-        metal_left = contacts[0] - CONT / 2 - CONT_METAL
-        metal_right = contacts[-1] + CONT / 2 + CONT_METAL
-        if self.dummy:
-            metal_left = min(metal_left, self.terminals()[0][0] - CONT / 2)
-            metal_right = max(metal_right, self.terminals()[-1][0] + CONT / 2)
-        metal = pya.DBox(metal_left, cont_y - BAR_METAL / 2, metal_right, cont_y + BAR_METAL / 2)
-        if metal.bottom < self.column_top + METAL1_SPACE:
-            raise ValueError(f"{self.name}: gate bar too close to the source and drain columns")
-        return poly, contacts, cont_y, metal
-
-
 # ----------------------------------------------------------------------
 # Bands
 # ----------------------------------------------------------------------
@@ -223,13 +159,13 @@ class Band:
         for slot in slots:
             if isinstance(slot, tuple):
                 dummy_kind, w, l = slot
-                self.devices.append(Device(drawing, f"{name}_dummy{len(self.devices)}", dummy_kind, w, l, 1,
+                self.devices.append(Mos(drawing, f"{name}_dummy{len(self.devices)}", dummy_kind, w, l, 1,
                                            (self.rail,) * 3))
             else:
                 kind_of, w, l, ng, nets = mos[slot]
                 if kind_of != kind:
                     raise ValueError(f"{slot} is a {kind_of}, placed in the {kind} band {name}")
-                self.devices.append(Device(drawing, slot, kind, w, l, ng, nets))
+                self.devices.append(Mos(drawing, slot, kind, w, l, ng, nets))
 
         cursor = 0.0
         for device in self.devices:
@@ -274,30 +210,8 @@ class Band:
         drawing = self.drawing
         self.rails = [draw_tap(drawing, self.kind, bottom, top, self.tap_right) for bottom, top in self.taps]
         for device in self.devices:
-            drawing.place(device.cell, device.x, device.y)
-            poly, contacts, cont_y, metal = device.bar()
-            drawing.box("GatPoly", poly.left, poly.bottom, poly.right, poly.top)
-            for x in contacts:
-                drawing.square("Cont", x, cont_y, CONT)
-            drawing.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
-
-            # sources and drains
-            for x, net in device.terminals():
-                if net == self.rail:
-                    drawing.box("Metal1", x - STRAP / 2, self.rails[0].y, x + STRAP / 2, self.base)
-                else:
-                    track = self.sd_tracks[net]
-                    drawing.box("Metal1", x - STRAP / 2, track.y - TRACK / 2, x + STRAP / 2, self.base)
-                    drawing.square("Via1", x, track.y, VIA)
-                    track.vias.append(x)
-                if device.dummy:
-                    drawing.box("Metal1", x - CONT / 2, device.column_top - 0.1, x + CONT / 2, metal.bottom + 0.1)
-
-            # gate
-            if not device.dummy:
-                track = self.gate_tracks[device.gate]
-                x = poly.center().x
-                drawing.box("Metal1", x - STRAP / 2, metal.bottom, x + STRAP / 2, track.y + TRACK / 2)
+            for track, x in device.draw(drawing, self.rail, self.rails[0].y, self.base, self.sd_tracks,
+                                        self.gate_tracks):
                 drawing.square("Via1", x, track.y, VIA)
                 track.vias.append(x)
 

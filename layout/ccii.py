@@ -11,7 +11,7 @@ import pya
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import rules  # noqa: E402
-from draw import Drawing, length, micrometres, snap, subcircuit_lines  # noqa: E402
+from draw import Drawing, Mos, length, micrometres, snap, subcircuit_lines  # noqa: E402
 
 NETLIST = pathlib.Path(__file__).resolve().parent.parent / "netlist" / "ccii.spice"
 CELL = "ccii"
@@ -53,13 +53,8 @@ RAIL = {"nmos": "VSS", "pmos": "VDD"}
 # ----------------------------------------------------------------------
 
 CONT            = 0.16
-CONT_METAL      = 0.05
 CONT_PITCH      = 0.36
 VIA             = 0.19
-POLY_ENDCAP     = 0.18
-BAR_HEIGHT      = 0.40
-BAR_METAL       = 0.26
-METAL1_SPACE    = 0.18
 STRAP           = 0.26
 TRACK           = 0.30
 TRACK_PITCH     = 0.56
@@ -141,53 +136,6 @@ def differences(mos, resistors, capacitors):
 # Devices as drawn
 # ----------------------------------------------------------------------
 
-class Device:
-    def __init__(self, drawing, name, kind, w, l, ng, nets):
-        self.name = name
-        self.kind = kind
-        self.drain, self.gate, self.source = nets
-        self.cell = drawing.pcell("nmosHV" if kind == "nmos" else "pmosHV", w=length(w), l=length(l), ng=ng)
-        self.bbox = self.cell.dbbox()
-        self.activ = max(drawing.shapes_of(self.cell, "Activ"), key=lambda box: box.area())
-        self.columns = sorted({(box.center().x, box.top) for box in drawing.shapes_of(self.cell, "Metal1")})
-        self.fingers = sorted((box.left, box.right) for box in drawing.shapes_of(self.cell, "GatPoly"))
-        if len(self.columns) != ng + 1 or len(self.fingers) != ng:
-            raise ValueError(f"{name}: the PCell drew {len(self.columns)} contact columns and "
-                             f"{len(self.fingers)} gates for {ng} fingers")
-        self.x = 0.0
-        self.y = 0.0
-
-    @property
-    def dummy(self):
-        return self.name.startswith("dummy")
-
-    @property
-    def column_top(self):
-        return self.y + max(top for _, top in self.columns)
-
-    def terminals(self):
-        # the PCells start with a source column and alternate
-        return [(self.x + x, self.source if index % 2 == 0 else self.drain)
-                for index, (x, _) in enumerate(self.columns)]
-
-    def bar(self):
-        activ_top = self.y + self.activ.top
-        left = self.x + self.fingers[0][0]
-        right = self.x + self.fingers[-1][1]
-        poly = pya.DBox(left, activ_top + POLY_ENDCAP, right, activ_top + POLY_ENDCAP + BAR_HEIGHT)
-        contacts = [self.x + (a + b) / 2 for a, b in self.fingers]
-        cont_y = poly.center().y
-        metal_left = contacts[0] - CONT / 2 - CONT_METAL
-        metal_right = contacts[-1] + CONT / 2 + CONT_METAL
-        if self.dummy:
-            metal_left = min(metal_left, self.terminals()[0][0] - CONT / 2)
-            metal_right = max(metal_right, self.terminals()[-1][0] + CONT / 2)
-        metal = pya.DBox(metal_left, cont_y - BAR_METAL / 2, metal_right, cont_y + BAR_METAL / 2)
-        if metal.bottom < self.column_top + METAL1_SPACE:
-            raise ValueError(f"{self.name}: gate bar too close to the source and drain columns")
-        return poly, contacts, cont_y, metal
-
-
 class Track:
     def __init__(self, net, y):
         self.net = net
@@ -215,13 +163,13 @@ class Band:
             if slot is None:
                 first = next(mos[s] for s in slots if s)
                 _, w, l, ng, _ = first
-                self.devices.append(Device(drawing, f"dummy_{name}_{len(self.devices)}", kind,
+                self.devices.append(Mos(drawing, f"dummy_{name}_{len(self.devices)}", kind,
                                            w / ng, l, 1, (self.rail,) * 3))
             else:
                 model, w, l, ng, (drain, gate, source, _) = mos[slot]
                 if model != kind:
                     raise ValueError(f"{slot} is {model} in a {kind} band")
-                self.devices.append(Device(drawing, slot, kind, w, l, ng, (drain, gate, source)))
+                self.devices.append(Mos(drawing, slot, kind, w, l, ng, (drain, gate, source)))
 
         # side by side, bounding boxes touching
         cursor = 0.0
@@ -275,29 +223,7 @@ class Band:
         drawing = self.drawing
         rails = [self.draw_tap(bottom, top, left, right) for bottom, top in self.taps]
         for device in self.devices:
-            drawing.place(device.cell, device.x, device.y)
-            poly, contacts, cont_y, metal = device.bar()
-            drawing.box("GatPoly", poly.left, poly.bottom, poly.right, poly.top)
-            for x in contacts:
-                drawing.square("Cont", x, cont_y, CONT)
-            drawing.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
-
-            # sources and drains
-            for x, net in device.terminals():
-                if net == self.rail:
-                    drawing.box("Metal1", x - STRAP / 2, rails[0].y, x + STRAP / 2, self.base)
-                else:
-                    track = self.sd_tracks[net]
-                    drawing.box("Metal1", x - STRAP / 2, track.y - TRACK / 2, x + STRAP / 2, self.base)
-                    track.vias.append(x)
-                if device.dummy:
-                    drawing.box("Metal1", x - CONT / 2, device.column_top - 0.1, x + CONT / 2, metal.bottom + 0.1)
-
-            # gate
-            if not device.dummy:
-                track = self.gate_tracks[device.gate]
-                x = poly.center().x
-                drawing.box("Metal1", x - STRAP / 2, metal.bottom, x + STRAP / 2, track.y + TRACK / 2)
+            for track, x in device.draw(drawing, self.rail, rails[0].y, self.base, self.sd_tracks, self.gate_tracks):
                 track.vias.append(x)
 
         # thick gate oxide over the whole row

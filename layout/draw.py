@@ -122,6 +122,105 @@ class Drawing:
 
 
 # ----------------------------------------------------------------------
+# MOS devices as drawn
+# ----------------------------------------------------------------------
+# Gate bars and contacts, um
+
+CONT = 0.16
+CONT_METAL = 0.05           # Metal1 endcap over a contact
+POLY_ENDCAP = 0.18          # gate past Activ, as the PCells draw it
+BAR_HEIGHT = 0.40           # gate poly bar over the finger ends
+BAR_CONT = 0.12             # bar edge to its contacts
+BAR_METAL = 0.26
+METAL1_SPACE = 0.18
+STRAP = 0.26                # Metal1 from a terminal to its track
+TRACK = 0.30                # Metal2 tracks
+
+
+class Mos:
+    """One MOS PCell instance, its nets and the geometry that wiring needs."""
+
+    def __init__(self, drawing, name, kind, w, l, ng, nets):
+        finger = w / ng
+        if finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+            raise ValueError(f"{name}: the PCell draws no contacts in a {finger:g} um finger")
+        self.name = name
+        self.kind = kind
+        self.drain, self.gate, self.source = nets
+        self.cell = drawing.pcell("nmosHV" if kind == "nmos" else "pmosHV", w=length(w), l=length(l), ng=ng)
+        self.bbox = self.cell.dbbox()
+        self.activ = max(drawing.shapes_of(self.cell, "Activ"), key=lambda box: box.area())
+        self.columns = sorted({(box.center().x, box.top) for box in drawing.shapes_of(self.cell, "Metal1")})
+        self.fingers = sorted((box.left, box.right) for box in drawing.shapes_of(self.cell, "GatPoly"))
+        if len(self.columns) != ng + 1 or len(self.fingers) != ng:
+            raise ValueError(f"{name}: the PCell drew {len(self.columns)} contact columns and "
+                             f"{len(self.fingers)} gates for {ng} fingers")
+        self.x = self.y = 0.0
+
+    @property
+    def dummy(self):
+        return self.drain == self.gate == self.source
+
+    @property
+    def column_top(self):
+        return self.y + max(top for _, top in self.columns)
+
+    def terminals(self):
+        # the PCells start with a source column and alternate
+        return [(self.x + x, self.source if index % 2 == 0 else self.drain)
+                for index, (x, _) in enumerate(self.columns)]
+
+    def bar(self):
+        """Poly bar over the finger ends, its contacts and its Metal1."""
+        activ_top = self.y + self.activ.top
+        left = self.x + self.fingers[0][0]
+        right = self.x + self.fingers[-1][1]
+        middle = (left + right) / 2
+        half = max((right - left) / 2, CONT / 2 + BAR_CONT)
+        poly = pya.DBox(middle - half, activ_top + POLY_ENDCAP, middle + half,
+                        activ_top + POLY_ENDCAP + BAR_HEIGHT)
+        contacts = [self.x + (finger_left + finger_right) / 2 for finger_left, finger_right in self.fingers]
+        cont_y = poly.center().y
+        metal_left = contacts[0] - CONT / 2 - CONT_METAL
+        metal_right = contacts[-1] + CONT / 2 + CONT_METAL
+        if self.dummy:
+            # the dummy's straps join its bar from below
+            metal_left = min(metal_left, self.terminals()[0][0] - CONT / 2)
+            metal_right = max(metal_right, self.terminals()[-1][0] + CONT / 2)
+        metal = pya.DBox(metal_left, cont_y - BAR_METAL / 2, metal_right, cont_y + BAR_METAL / 2)
+        if metal.bottom < self.column_top + METAL1_SPACE:
+            raise ValueError(f"{self.name}: gate bar too close to the source and drain columns")
+        return poly, contacts, cont_y, metal
+
+    def draw(self, drawing, rail, rail_y, base, sd_tracks, gate_tracks):
+        """The device, its gate bar and its Metal1 straps: rail terminals to
+        rail_y, the others down to their net's track and the gate up to
+        its own. Gives the (track, x) points where Via1 belongs."""
+        drawing.place(self.cell, self.x, self.y)
+        poly, contacts, cont_y, metal = self.bar()
+        drawing.box("GatPoly", poly.left, poly.bottom, poly.right, poly.top)
+        for x in contacts:
+            drawing.square("Cont", x, cont_y, CONT)
+        drawing.box("Metal1", metal.left, metal.bottom, metal.right, metal.top)
+        points = []
+        for x, net in self.terminals():
+            if net == rail:
+                drawing.box("Metal1", x - STRAP / 2, rail_y, x + STRAP / 2, base)
+            else:
+                track = sd_tracks[net]
+                drawing.box("Metal1", x - STRAP / 2, track.y - TRACK / 2, x + STRAP / 2, base)
+                points.append((track, x))
+            if self.dummy:
+                drawing.box("Metal1", x - CONT / 2, self.column_top - 0.1, x + CONT / 2, metal.bottom + 0.1)
+        if not self.dummy:
+            track = gate_tracks[self.gate]
+            x = poly.center().x
+            drawing.box("Metal1", x - STRAP / 2, metal.bottom, x + STRAP / 2, track.y + TRACK / 2)
+            points.append((track, x))
+        return points
+
+
+# ----------------------------------------------------------------------
 # Schematic devices
 # ----------------------------------------------------------------------
 
