@@ -32,8 +32,10 @@ cfw   fw    0     1p
 * Each code is a point of one DC sweep, which starts from the point before,
 * because an operating point of its own took about 7 s at tt. The tolerance is
 * tight because a point may end within reltol of its solution, and 1e-4 of
-* the 1.8 V at FW is a third of a step.
-.option method=gear reltol=1e-6 vntol=1e-9
+* the 1.8 V at FW is a third of a step. A 1e12 ohm shunt on every node
+* lets the first point solve with the tree's levels swapped, where it did
+* not without.
+.option method=gear reltol=1e-6 vntol=1e-9 rshunt=1e12
 .control
 save v(code) v(in) v(vcm) v(fw)
 let low  = -peak

@@ -28,12 +28,10 @@ chpr  hpr   0     1p
 chnr  hnr   0     1p
 cfwr  fwr   0     1p
 
-* The other benches solve with KLU, which is three times faster on the
-* four extracted leaves. Here it stopped the reference macro's start-up
-* on a too small time step, so the default solver stays. A 1e12 ohm shunt
-* on every node carries a run at slow past a too small time step just
-* after an early release.
-.option method=gear reltol=1e-4 rshunt=1e12
+* Without a shunt, KLU stopped the reference macro's start-up on a too
+* small time step, and the default solver a run at slow just after an
+* early release. A 1e12 ohm shunt on every node carries both through.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .include bench/measure/wakeup.inc
 
 * release sequence: step 1 against the conveyor's settling, then step 2

@@ -5,16 +5,16 @@
 * ----------------------------------------------------------------------
 .include netlist/rectifier.spice
 
-* released at 20 us, where the input stands at phase degrees of its period
+* released at 10 us, where the input stands at phase degrees of its period
 * (90 is the positive peak, 270 the negative one)
-vsig  src   mid   dc 0 sin(0 {amp} 50k 0 0 {phase})
-vpd   pd    0     pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
+vsig  src   mid   dc 0 sin(0 {amp} 50k 0 0 {phase + 180})
+vpd   pd    0     pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0)
 
 .control
 save v(fw) v(vcm) v(fwr) v(vcmr) v(vdd) v(xdut.x) v(xref.x)
 save v(xdut.xcore.xmb.rel1) v(xdut.xcore.xmb.hold)
-tran 10n 51u 0 20n
-set release = 20u
+tran 10n 41u 0 20n
+set release = 10u
 .endc
 .include bench/wakeup_pair.inc
 .end

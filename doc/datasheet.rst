@@ -761,9 +761,10 @@ is 4% and 7% above 1 at 500 kHz at tt). It compiles with ``iverilog -g2012
 
 The parameters come from the model bench of ``signoff/rectifier.toml``
 (``model/characterise.py``), which runs the whole macro at the corner
-being judged with the four leaves extracted. Each transient starts as the
-wakeup bench does, with the supply ramped from 0 V in 1 us with PD high
-and PD released at 20 us, and the model's own bench does the same, with
+being judged with the four leaves extracted. Each transient starts with
+the supply ramped from 0 V in 1 us with PD high and PD released at 20 us,
+on a rising input as in the wakeup bench, and the model's own bench does
+the same, with
 VCM fed through 10 ohm in both. The runs give the parameters as follows.
 
 - G_P, G_N, os and e_FW: straight lines fitted to FW over 3 to 10 mV of each

@@ -672,9 +672,17 @@ for its first half, so the benches were shortened again (section 9.6).
 The rectify bench measures over the second period alone and ends at 41 us,
 with the positive and negative lobes of that period. The wake-up benches
 compare the released macro with the reference over one period, 10 to 30 us
-after the release, instead of two, and end at 51 us (54 us for the
-restart). The known-answer cases that test a transient too short for the
-window were shortened with them.
+after the release, instead of two, and release PD at 10 us instead of
+20 us, with the input's phase moved by 180 degrees so that it stands where
+it stood at 20 us (the restart's second release comes at 13 us). They end
+at 41 us (44 us for the restart). The known-answer cases that test a
+transient too short for the window were shortened with them. That sign-off
+took 33.6 minutes and 169.6 core-minutes, and its longest part was the
+early_release fault, whose six wake-up runs follow one another. The
+wake-up benches now solve with KLU beside the 1e12 ohm shunt. Against
+that sign-off, the margins and wake-up times read within 0.01 us and the
+excursions within 0.05 mV, and a wake-up run took about 90 s instead of
+120 s.
 
 5. Departures from the plan
 ===========================
@@ -1330,8 +1338,10 @@ one mismatch sample of the trim search (KLU, and the default solver
 alike) and the early_release fault's wake-up run at slow and 150 mV. A
 1e12 ohm shunt on every node carries both through (fw_err_pct -0.143% for
 the sample, and wake_margin -2.86 us for the fault, which it catches). It
-adds 1.65 pA a node at most, so the trim search and the wake-up benches
-take it, and no bench that reads a current below a microampere does. The
+adds 1.65 pA a node at most, so the trim search, the trim bench and the
+wake-up benches take it, and no bench that reads a current below a
+microampere does. The trim bench needed it when the tree_swap fault's
+swapped levels left its first point without a solution. The
 same run showed that the startup_gate and tree_swap faults had patched the
 schematics only, while the rows simulated the layouts drawn before the
 patch, so startup_gate was not caught and tree_swap no longer applied to
