@@ -16,7 +16,7 @@ supply on sg13_hv devices, takes a 20 to 150 mV peak input about a common
 mode VCM, and returns the positive half-wave (HP), the negative half-wave
 (HN) and the full wave (FW) about the same VCM at unity gain. The FW gain
 can be trimmed from -3.2% to +2.8% in steps of 0.4% (section 6). It draws
-84 uA at 150 mV and 6 nA in power-down (tt and fast, sign-off run), and its outputs
+84 uA at 150 mV and 7 nA in power-down (tt and fast, sign-off run), and its outputs
 are held at VCM while it wakes.
 
 .. code-block:: text
@@ -78,11 +78,12 @@ against its ideal value (2/pi of the peak for FW, 1/pi for HP and HN).
 
 The table holds every row of the specification and the project's own rows
 (marked P), with the worst value over the corners at which the row is
-judged. Every figure comes from one sign-off run (``signoff run`` on both
-configurations, as ``.ci/run`` makes it on a clean clone) with
-the mirror bank simulated from the extraction of its drawn layout and the
-bias cell, conveyor and resistor bank from their schematics with estimated
-wire loads. The model rows compare the model with those transistors.
+judged. Every figure comes from one sign-off run (``.ci/run`` on a clean
+clone of commit d78e840, which runs ``signoff run`` on every configuration)
+with the four leaves simulated from the extraction of their drawn layouts
+and estimated wire loads between them. The rows marked with a leaf's name
+come from that leaf's own configuration, and fw_mean_macro from the top
+cell's. The model rows compare the model with those transistors.
 Mismatch rows give mean minus and plus three sigma of 30 samples.
 
 .. list-table::
@@ -97,17 +98,17 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - function_typical, FW mean error
      - 100 mV peak
      - tt
-     - -0.18%
+     - -0.21%
      - within 3%
    * - function, FW mean error
      - 100 mV peak
      - all
-     - -0.22% (slow)
+     - -0.25% (slow)
      - within 3%
    * - fw_mean, FW mean error
      - 20 and 150 mV peak
      - all
-     - -0.30% (slow, 20 mV)
+     - -0.40% (slow, 20 mV)
      - within 3%
    * - deadzone, input span with FW below half its ideal value
      - DC sweep about VCM
@@ -117,32 +118,32 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - offset, FW at zero input referred to the input
      - IN at VCM, 30 samples
      - tt
-     - -0.88 to 2.09 mV
+     - -1.08 to 2.40 mV
      - within 5 mV
    * - lobe_match, positive against negative lobe (stretch)
      - 150 mV peak
      - all
-     - -0.36% (slow)
+     - -0.35% (slow)
      - within 0.5%
    * - ccii_pm, conveyor loop phase margin
      - IN at VCM and VCM +- 150 mV
      - all
-     - 71.3 deg (fast)
+     - 69.8 deg (fast)
      - 55 deg or more
    * - startup, FW mean error after a supply ramp
      - 1 us and 1 ms ramps, 100 mV
      - all
-     - -0.23% (slow)
+     - -0.25% (slow, 1 us ramp)
      - within 3%
    * - wakeup, FW against its settled waveform from 10 us after release
      - 20 and 150 mV peak
      - all
-     - 1.8e-5% (slow, 20 mV)
+     - 1.0e-6% (slow, 20 mV)
      - 2% of the peak or less
    * - pd_current, supply current in power-down
      - PD high, carrier running
      - fast
-     - 6.2 nA
+     - 7.0 nA
      - 200 nA or less
    * - idd_active, supply current
      - 150 mV peak
@@ -152,22 +153,22 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - model_agreement, model's mean FW against the transistors'
      - 20 and 150 mV peak
      - tt
-     - -0.07% (20 mV)
+     - -0.08% (20 mV)
      - within 2%
    * - hp_mean, HP mean error (P)
      - 100 mV peak
      - all
-     - -0.31% (fast)
+     - -0.33% (fast)
      - within 3%
    * - hn_mean, HN mean error (P)
      - 100 mV peak
      - all
-     - -0.08% (fast)
+     - -0.11% (fast)
      - within 3%
    * - hp_wrong, HP's share of area in the negative half-periods (P)
      - 100 mV peak
      - all
-     - 0.14% (slow)
+     - 0.17% (slow)
      - 5% or less
    * - hn_wrong, HN's share of area in the positive half-periods (P)
      - 100 mV peak
@@ -177,12 +178,12 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - offset_extremes, as offset (P)
      - IN at VCM, 30 samples
      - slow, fast
-     - -0.90 to 2.09 mV (slow), -0.85 to 2.10 mV (fast)
+     - -1.12 to 2.41 mV (slow), -1.03 to 2.38 mV (fast)
      - within 5 mV
    * - fw_mean_mismatch, FW mean error under mismatch (P, stretch)
      - 20 mV peak, 30 samples
      - tt
-     - -5.88% to 5.49%, missed
+     - -5.45% to 5.43%, missed
      - within 3%
    * - steer_leak, current through both steering devices (P)
      - IN at VCM
@@ -192,102 +193,102 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - ccii_pm_peak, as ccii_pm at VCM +- 150 mV (P)
      - IN at VCM +- 150 mV
      - all
-     - 71.3 deg (fast)
+     - 69.8 deg (fast)
      - 55 deg or more
    * - wake_time, time from release to FW within 2% of the peak (P)
      - 20 and 150 mV peak
      - all
-     - 6.34 us (slow, 20 mV)
+     - 5.21 us (slow, 20 mV)
      - 10 us or less
    * - wake_over, FW above its settled waveform in the 10 us after release (P)
      - 20 and 150 mV peak
      - all
-     - 0.35 mV (fast, 20 mV)
+     - 0.15 mV (fast, 150 mV)
      - 10 mV or less
    * - wake_under, lowest FW - VCM in the 10 us after release (P)
      - 20 and 150 mV peak
      - all
-     - -1.23 mV (fast, 20 mV)
+     - -0.49 mV (fast, 20 mV)
      - -10 mV or more
    * - wake_margin, conveyor settled to first release step (P)
      - 20 and 150 mV peak
      - all
-     - 2.34 us (slow, 150 mV)
+     - 1.98 us (slow, 150 mV)
      - 0.5 us or more
    * - wake_time_peak, as wake_time, released at either peak (P)
      - 150 mV peak, 90 and 270 degrees
      - all
-     - 6.21 us (slow, 270 degrees)
+     - 5.12 us (slow, 90 degrees)
      - 10 us or less
    * - wake_over_peak, as wake_over, released at either peak (P)
      - 150 mV peak, 90 and 270 degrees
      - all
-     - 0.34 mV (fast, 270 degrees)
+     - 0.10 mV (slow, 90 degrees)
      - 10 mV or less
    * - wake_under_peak, as wake_under, released at either peak (P)
      - 150 mV peak, 90 and 270 degrees
      - all
-     - -0.11 mV (slow, 90 degrees)
+     - -0.12 mV (fast, 270 degrees)
      - -10 mV or more
    * - wake_margin_peak, as wake_margin, released at either peak (P)
      - 150 mV peak, 90 and 270 degrees
      - all
-     - 1.59 us (slow, 90 degrees)
+     - 1.90 us (slow, 90 degrees)
      - 0.5 us or more
    * - restart_over, as wake_over after a second release (P)
      - 20 and 150 mV peak
      - all
-     - 0.34 mV (fast, 20 mV)
+     - 0.11 mV (fast, 150 mV)
      - 10 mV or less
    * - restart_under, as wake_under after a second release (P)
      - 20 and 150 mV peak
      - all
-     - -0.16 mV (fast, 20 mV)
+     - -0.12 mV (fast, 150 mV)
      - -10 mV or more
    * - restart_time, as wake_time after a second release (P)
      - 20 and 150 mV peak
      - all
-     - 6.39 us (slow, 20 mV)
+     - 5.21 us (slow, 20 mV)
      - 10 us or less
    * - restart_margin, as wake_margin after a second release (P)
      - 20 and 150 mV peak
      - all
-     - 1.62 us (slow, 150 mV)
+     - 1.90 us (slow, 150 mV)
      - 0.5 us or more
    * - pd_current_weak, supply current in power-down, PD at 0.8 VDD (P)
      - carrier running
      - fast
-     - 71.6 nA
+     - 72.3 nA
      - 200 nA or less
    * - model_e_fw, model's standing-current error at FW (P)
      - DC sweep, 3 to 10 mV each side
      - tt
-     - 0.00005 mV
+     - -0.00007 mV
      - within 0.05 mV
    * - model_hp_mean, model's HP mean less the transistors' (P)
      - 20 and 150 mV peak
      - tt
-     - -0.07 points (20 mV)
+     - -0.08 points (20 mV)
      - within 0.5 points
    * - model_hn_mean, model's HN mean less the transistors' (P)
      - 20 and 150 mV peak
      - tt
-     - 0.08 points (20 mV)
+     - 0.09 points (20 mV)
      - within 0.5 points
    * - model_wake, model's wake-up time less the transistors' (P)
      - 20 and 150 mV peak
      - tt
-     - 0.21 us
+     - 0.22 us
      - 0 to 0.5 us
    * - model_fw_fast, model's FW mean error less the transistors' (P)
      - 100 mV peak, 500 kHz
      - tt
-     - -0.00003 points (fitted)
+     - -0.00005 points (fitted)
      - within 0.5 points
    * - model_fw_low, model's FW mean error less the transistors' (P)
      - 1 mV peak, 50 kHz
      - tt
-     - -0.21 points
+     - -0.22 points
      - within 0.5 points
    * - trim_range_down, fall of the FW gain at 1000 (P)
      - IN at VCM -+ 150 mV, DC
@@ -307,17 +308,37 @@ Mismatch rows give mean minus and plus three sigma of 30 samples.
    * - fw_trimmed, FW mean error after each sample's best code (P)
      - 150 mV peak, 30 samples
      - tt
-     - -0.34% to 0.33%
+     - -0.42% to 0.36%
      - within 0.5%
    * - fw_gain, the mirror bank's FW current gain error (mirror bank)
      - -17 to 17 uA into Z
      - all
      - -0.13% (slow)
      - within 1%
+   * - bias_settle_us, bias lines within 1 mV after PD falls (bias)
+     - whole macro as the lines' load
+     - all
+     - 1.91 us (tt)
+     - 3 us or less
+   * - ccii_pm_alone, the conveyor's own phase margin (ccii)
+     - X loaded by Rin, loop broken at FB
+     - all
+     - 76.3 deg (fast)
+     - 55 deg or more
+   * - load_ratio, largest load-to-Rin ratio error (resistor bank)
+     - DC, 30 samples a corner, every sample
+     - all
+     - 0.167% (fast)
+     - 0.2% or less
+   * - fw_mean_macro, FW mean error on the whole macro's extraction (top cell)
+     - 100 mV peak
+     - all
+     - -0.24% (slow)
+     - within 3%
 
 The stretch row fw_mean_mismatch is missed. The specification holds the FW
 mean on nominal devices, where it is met at every corner with a margin of
-more than 2.6 points. Section 3.2 gives the spread behind the miss.
+more than 2.5 points. Section 3.2 gives the spread behind the miss.
 
 3.2 Mismatch spread
 -------------------
@@ -463,17 +484,19 @@ the steering nodes and holds the three outputs at VCM. PD enters through a
 current-starved inverter, so a weak high level draws little across the
 supply, and it should be driven by CMOS logic on the macro's supply. With
 the carrier running, the supply current in power-down at the fast corner is
-5.6 nA with PD at VDD (pd_current row) and 71.0 nA with PD at 0.8 VDD
-(pd_current_weak row), from the sign-off run with the bias cell from its
-schematic and the mirror bank extracted. With PD at 0.8 VDD it is 13.9 nA at
-tt and 0.31 nA at slow (``signoff sim signoff/rectifier.toml
-powerdown_weak --corner tt,slow``).
+7.0 nA with PD at VDD (pd_current row) and 72.3 nA with PD at 0.8 VDD
+(pd_current_weak row), from the sign-off run with the four leaves
+extracted. The powerdown bench shunts every node with 1e14 ohm, which adds
+about 0.05 nA (design notes section 9.6). With PD at 0.8 VDD it is 15.6 nA
+at tt and 0.31 nA at slow (``signoff sim signoff/rectifier.toml
+powerdown_weak --corner tt,slow``, the four leaves extracted).
 
 The PD levels below come from one transient at each corner with IN at VCM,
 in which the supply ramps from 0 V with PD low and the macro wakes, then PD
 rises from 0 V to VDD at 1 mV/us and falls back at the same rate
 (``signoff sim bench/datasheet.toml pd_levels --corner slow,tt,fast``,
-extracted mirror bank, the other cells from their schematics). The macro's
+extracted mirror bank, the other cells from their schematics, before those
+were drawn; not run again). The macro's
 state is read from en, enb and the current of the reference. The switching
 level is the PD level at which the last of the three changes, on the rising
 ramp for power-down and on the falling ramp for wake-up. The high level is
@@ -509,8 +532,7 @@ current has run, the first step arms the second. Once B, cm3in and cm4in
 each carry at least half their standing current, the holds open and the
 outputs join their settled waveform. The table gives the times from PD
 falling, read by the wakeup bench against a second macro that never powers
-down, from the sign-off run (extracted mirror bank, the other cells from
-their schematics). PD falls at the input's rising zero crossing (phase 0),
+down, from the sign-off run (the four leaves extracted). PD falls at the input's rising zero crossing (phase 0),
 at its positive peak (90) or at its negative peak (270), where the wakeup
 bench runs at 20 and 150 mV and the wakeup_phase bench at 150 mV. The
 wake-up time is the time from which FW stays within 2% of the input peak of
@@ -520,43 +542,44 @@ settling to the first step.
 ================================  =============  =============  =============
 Figure                            slow           tt             fast
 ================================  =============  =============  =============
-Conveyor settled, phase 0 (us)    1.19 / 2.65    1.00 / 0.91    0.84 / 0.77
-Conveyor settled, 90 / 270 (us)   3.40 / 2.09    1.99 / 1.68    1.02 / 1.29
-First step (us)                   5.00           4.42           3.78
-Margin, phase 0 (us)              3.80 / 2.34    3.42 / 3.50    2.94 / 3.01
-Margin, 90 / 270 (us)             1.59 / 2.91    2.43 / 2.74    2.76 / 2.49
-Outputs released, phase 0 (us)    6.21 / 6.09    5.53 / 5.41    4.74 / 4.62
-Outputs released, 90 / 270 (us)   5.58 / 6.12    5.38 / 4.61    4.66 / 3.90
-Wake-up time, phase 0 (us)        6.34 / 6.20    5.64 / 5.50    4.84 / 4.70
-Wake-up time, 90 / 270 (us)       5.64 / 6.21    5.42 / 4.67    4.71 / 3.98
-FW above settled (mV)             0.30 / 0.11    0.32 / 0.10    0.35 / 0.18
-FW above settled, 90 / 270 (mV)   0.18 / 0.28    0.29 / 0.31    0.30 / 0.34
-Lowest FW - VCM (mV)              -0.11 / -0.10  -0.97 / -0.07  -1.23 / -0.05
-Lowest FW - VCM, 90 / 270 (mV)    -0.11 / -0.10  -0.06 / -0.08  -0.06 / -0.05
+Conveyor settled, phase 0 (us)    1.80 / 2.90    1.25 / 1.73    1.18 / 1.18
+Conveyor settled, 90 / 270 (us)   2.98 / 2.25    2.07 / 1.76    1.26 / 1.08
+First step (us)                   4.88           4.25           3.59
+Margin, phase 0 (us)              3.07 / 1.98    3.00 / 2.52    2.42 / 2.42
+Margin, 90 / 270 (us)             1.90 / 2.62    2.18 / 2.49    2.33 / 2.51
+Outputs released, phase 0 (us)    5.09 / 5.09    4.45 / 4.45    3.77 / 3.77
+Outputs released, 90 / 270 (us)   5.09 / 5.10    4.45 / 4.46    3.77 / 3.78
+Wake-up time, phase 0 (us)        5.21 / 5.20    4.55 / 4.54    3.87 / 3.85
+Wake-up time, 90 / 270 (us)       5.12 / 5.10    4.51 / 4.52    3.84 / 3.85
+FW above settled (mV)             0.07 / 0.04    0.06 / 0.05    0.08 / 0.15
+FW above settled, 90 / 270 (mV)   0.10 / 0.09    0.05 / 0.07    0.07 / 0.08
+Lowest FW - VCM (mV)              -0.08 / -0.08  -0.38 / -0.12  -0.49 / -0.12
+Lowest FW - VCM, 90 / 270 (mV)    -0.08 / -0.08  -0.12 / -0.12  -0.12 / -0.12
 ================================  =============  =============  =============
 
 Rows at phase 0 give 20 / 150 mV peak. Released at the positive peak at
 slow, the conveyor settles last, because the PMOS steering replica's gate
 must first slew about 1 V on the Io chain's current, and the delay that
-runs from that same current keeps the first step 1.59 us behind it.
+runs from that same current keeps the first step 1.90 us behind it.
 
-FW never exceeds its settled waveform by more than 0.4 mV. Before the holds
-open it stays within a few mV of VCM: at most 1.3 mV below while the FW
+FW never exceeds its settled waveform by more than 0.2 mV. Before the holds
+open it stays within a few mV of VCM: in the release curve of section 4,
+made before the leaves were drawn, at most 1.3 mV below while the FW
 cancellation sinks run ahead of the mirrors, and up to about 10 mV above at
-a 150 mV peak while the mirror currents flow through the holds (release
-curve, section 4). A continuous-time envelope filter after the macro
+a 150 mV peak while the mirror currents flow through the holds. A continuous-time envelope filter after the macro
 therefore sees no pulse, and a sampling converter can use the outputs from
 the wake-up time on. A PD pulse during a wake starts the sequence again.
 With PD raised 1 us after a release and released again 2 us later, the
 outputs after the second release meet the same limits as after a single
-release at every corner (restart rows), with a margin of 1.62 us or more.
+release at every corner (restart rows), with a margin of 1.90 us or more.
 
 6. Gain trim
 ============
 
 The FW load is a tapped string of rppd resistors, so that a system can take
 out the gain spread of its own part. Under mismatch the FW mean error at
-150 mV spans -1.54% to 1.24% as mean -+ 3 sigma (section 3.2). HP and HN
+150 mV spans -1.37% to 1.07% as mean -+ 3 sigma at 0000 in the trim search
+of the drawn macro (section 6.2). HP and HN
 keep their fixed loads.
 
 .. code-block:: text
@@ -626,8 +649,7 @@ draw.
 
 The table gives the figures of the sign-off run (rows trim_range_down,
 trim_range_up, trim_step and fw_trimmed, whose limits section 3.1 gives),
-with the mirror bank extracted and the other cells from their schematics.
-The trim search runs at tt only.
+with the four leaves extracted. The trim search runs at tt only.
 
 =====================================================  ===========  ===========  ===========
 Figure                                                 slow         tt           fast
@@ -636,14 +658,14 @@ Fall of the gain at 1000, trim_down_pct (%)            3.154        3.203       
 Rise of the gain at 0111, trim_up_pct (%)              2.760        2.803        2.841
 Mean step (%)                                          0.394        0.400        0.406
 Step farthest from 0.4%, trim_step (of 0.4%)           0.986        1.001        1.015
-FW mean error at 0000, mean -+ 3 sigma (%)                          -1.54, 1.24
-FW mean error at each sample's code, fw_trimmed (%)                 -0.34, 0.33
-Codes picked                                                        -2 to +3
+FW mean error at 0000, mean -+ 3 sigma (%)                          -1.37, 1.07
+FW mean error at each sample's code, fw_trimmed (%)                 -0.42, 0.36
+Codes picked                                                        -1 to +2
 =====================================================  ===========  ===========  ===========
 
-The trimmed spread is set by the rounding to the step: its sigma is 0.112%,
+The trimmed spread is set by the rounding to the step: its sigma is 0.130%,
 against 0.4% over the square root of 12, 0.115%. Code 0000 was picked in
-12 of the 30 samples.
+10 of the 30 samples.
 
 6.3 Choosing a code
 -------------------
@@ -991,6 +1013,6 @@ T_WAKE, HP and HN swapped, no PD hold) are applied to copies by
 model's tests.
 
 ``signoff/pending`` lists what is still open, and CI prints it. It holds
-the stretch row fw_mean_mismatch, missed at -5.88% to 5.49% against 3%
-(section 3.2), and the headroom of the FW mirror units at slow, which no row
+the stretch row fw_mean_mismatch, missed at -5.45% to 5.43% against 3%
+(section 3.1), and the headroom of the FW mirror units at slow, which no row
 judges (design notes, section 8.1).

@@ -682,7 +682,8 @@ early_release fault, whose six wake-up runs follow one another. The
 wake-up benches now solve with KLU beside the 1e12 ohm shunt. Against
 that sign-off, the margins and wake-up times read within 0.01 us and the
 excursions within 0.05 mV, and a wake-up run took about 90 s instead of
-120 s.
+120 s. The sign-off then took 24.7 minutes and 138.5 core-minutes on 8
+cores (README section 1).
 
 5. Departures from the plan
 ===========================
@@ -733,7 +734,11 @@ architecture and budgets) in the ways below. None eases a limit.
 - The wake-up devices grew the drawn bank from 33,969 to 52,286 um2 and its
   wiring from 2,694 to 4,178 fF (sign-off run), and the sense references and
   the cascode lines fed from pb and nb raise the active current from 81.4
-  to 84.2 uA at tt and 150 mV.
+  to 84.2 uA at tt and 150 mV. The compacted bank (section 9.4) is
+  34,450 um2 with 3,262 fF of wiring.
+- The top cell stacks the bias cell above the conveyor, where the plan's
+  floorplan (section 9) draws it between the conveyor and the resistor
+  bank, so that X runs 19 um and crosses no enable (section 9.5).
 
 6. Corner crossings
 ===================
@@ -1146,15 +1151,15 @@ straight Metal4 pieces from each leaf's port column to the mirror bank's
 spine column of the same net, so the spine serves the macro as its bus.
 The table gives each drawn cell from ``signoff run signoff/NAME.toml``.
 
-==============  ================  ==========  ===========  =================================
+==============  ================  ==========  ===========  ======================================
 Cell            Size (um)         Area (um2)  Wiring (fF)  Own row, worst corner
-==============  ================  ==========  ===========  =================================
+==============  ================  ==========  ===========  ======================================
 bias            130.2 x 122.0     15,880      900          bias_settle_us 1.91 (tt), max 3
 ccii            142.6 x 202.5     28,868      1,782        ccii_pm_alone 76.3 deg (fast), min 55
-mirror_bank     120.2 x 286.5     34,450      3,262        fw_gain -0.13% (tt), within 1%
+mirror_bank     120.2 x 286.5     34,450      3,262        fw_gain -0.13% (slow), within 1%
 resistor_bank   110.5 x 180.5     19,942      1,885        load_ratio 0.167% (fast), max 0.2%
-rectifier       272.8 x 523.0     142,672     (macro)      fw_mean_macro, section 9.6
-==============  ================  ==========  ===========  =================================
+rectifier       272.8 x 523.0     142,672     (macro)      fw_mean_macro -0.24% (slow), within 3%
+==============  ================  ==========  ===========  ======================================
 
 9.1 Bias cell
 -------------

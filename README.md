@@ -37,89 +37,102 @@ extraction of the four leaves.
 ## 1. Results
 
 The table gives every row of the specification and the project's own rows.
-Every figure comes from one sign-off run (`signoff run` on
-signoff/rectifier.toml and signoff/mirror_bank.toml, as `.ci/run` makes it on
-a clean clone), with the mirror bank
-simulated from the extraction of its drawn layout and the bias cell,
-conveyor and resistor bank from their schematics with estimated wire loads
-(signoff's own table calls such rows "met on the schematic"). The corners
+Every figure comes from one sign-off run (`.ci/run` on a clean clone of
+commit d78e840, which runs `signoff run` on every configuration), with all
+four leaves simulated from the extraction of their drawn layouts and
+estimated wire loads between them. The corners
 are tt (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives) and
 fast (ff, 3.6 V, 70 C, best-case passives). A mismatch row gives mean minus
 and plus three sigma of its 30 samples. `scripts/results_table.py` lists
 these figures from the run's own tables. The model rows compare the
-real-number model with those transistors at tt. The datasheet
+real-number model with those transistors at tt. The model's parameters come
+from `make model-params` on the drawn leaves. The datasheet
 (doc/datasheet.rst) gives the conditions, the mismatch spread, noise, supply
 rejection, power-down levels, the model's parameters and the typical curves.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| function_typical, FW mean error at 100 mV | rectify | within 3% | -0.18% | | |
-| function, FW mean error at 100 mV | rectify | within 3% | -0.18% | -0.22% | -0.15% |
-| fw_mean at 20 / 150 mV | rectify | within 3% | -0.24% / -0.18% | -0.30% / -0.22% | -0.15% / -0.15% |
+| function_typical, FW mean error at 100 mV | rectify | within 3% | -0.21% | | |
+| function, FW mean error at 100 mV | rectify | within 3% | -0.21% | -0.25% | -0.17% |
+| fw_mean at 20 / 150 mV | rectify | within 3% | -0.33% / -0.19% | -0.40% / -0.24% | -0.23% / -0.16% |
 | deadzone | deadzone | 2 mV or less | 0 mV | 0 mV | 0 mV |
-| offset, 30 samples | offset | within 5 mV | -0.88 to 2.09 mV | | |
-| lobe_match at 150 mV (stretch) | rectify | within 0.5% | -0.34% | -0.36% | -0.36% |
-| ccii_pm, lowest of IN at VCM and VCM +- 150 mV | loop | 55 deg or more | 72.6 deg | 73.9 deg | 71.3 deg |
-| startup after a 1 us / 1 ms ramp | startup | within 3% | -0.19% / -0.19% | -0.23% / -0.23% | -0.16% / -0.16% |
-| wakeup at 20 / 150 mV | wakeup | 2% or less | 9.1e-7% / 5.1e-8% | 1.8e-5% / 1.5e-6% | 2.4e-7% / 4.4e-8% |
-| pd_current | powerdown | 200 nA or less | | | 6.2 nA |
+| offset, 30 samples | offset | within 5 mV | -1.08 to 2.40 mV | | |
+| lobe_match at 150 mV (stretch) | rectify | within 0.5% | -0.33% | -0.35% | -0.35% |
+| ccii_pm, lowest of IN at VCM and VCM +- 150 mV | loop | 55 deg or more | 70.9 deg | 72.0 deg | 69.8 deg |
+| startup after a 1 us / 1 ms ramp | startup | within 3% | -0.21% / -0.21% | -0.25% / -0.25% | -0.18% / -0.18% |
+| wakeup at 20 / 150 mV | wakeup | 2% or less | 5.3e-7% / 6.9e-8% | 1.0e-6% / 5.3e-7% | 5.9e-7% / 1.1e-7% |
+| pd_current | powerdown | 200 nA or less | | | 7.0 nA |
 | idd_active at 150 mV | rectify | 120 uA or less | 84.2 uA | | |
-| model_agreement at 20 / 150 mV | model | within 2% | -0.07% / -0.03% | | |
-| hp_mean at 100 mV (project) | rectify | within 3% | -0.29% | -0.27% | -0.31% |
-| hn_mean at 100 mV (project) | rectify | within 3% | -0.07% | -0.06% | -0.08% |
-| hp_wrong, HP's share in the negative half-periods (project) | rectify | 5% or less | 0.13% | 0.14% | 0.13% |
+| model_agreement at 20 / 150 mV | model | within 2% | -0.08% / -0.03% | | |
+| hp_mean at 100 mV (project) | rectify | within 3% | -0.31% | -0.29% | -0.33% |
+| hn_mean at 100 mV (project) | rectify | within 3% | -0.09% | -0.09% | -0.11% |
+| hp_wrong, HP's share in the negative half-periods (project) | rectify | 5% or less | 0.16% | 0.17% | 0.16% |
 | hn_wrong, HN's share in the positive half-periods (project) | rectify | 5% or less | 0.17% | 0.18% | 0.16% |
-| offset_extremes, 30 samples (project) | offset | within 5 mV | | -0.90 to 2.09 mV | -0.85 to 2.10 mV |
-| fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -5.88% to 5.49%, missed | | |
+| offset_extremes, 30 samples (project) | offset | within 5 mV | | -1.12 to 2.41 mV | -1.03 to 2.38 mV |
+| fw_mean_mismatch at 20 mV, 30 samples (project, stretch) | rectify | within 3% | -5.45% to 5.43%, missed | | |
 | steer_leak at IN = VCM (project) | steer | 10 nA or less | 4.3 nA | 2.8 nA | 6.4 nA |
-| ccii_pm_peak, IN at VCM +- 150 mV (project) | loop | 55 deg or more | 72.6 deg | 73.9 deg | 71.3 deg |
-| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 5.64 / 5.50 us | 6.34 / 6.20 us | 4.84 / 4.70 us |
-| wake_over, FW above its settled waveform, 20 / 150 mV (project) | wakeup | 10 mV or less | 0.32 / 0.10 mV | 0.30 / 0.11 mV | 0.35 / 0.18 mV |
-| wake_under, lowest FW - VCM, 20 / 150 mV (project) | wakeup | -10 mV or more | -0.97 / -0.07 mV | -0.11 / -0.10 mV | -1.23 / -0.05 mV |
-| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 3.42 / 3.50 us | 3.80 / 2.34 us | 2.94 / 3.01 us |
-| wake_time_peak, released at the positive / negative peak, 150 mV (project) | wakeup_phase | 10 us or less | 5.42 / 4.67 us | 5.64 / 6.21 us | 4.71 / 3.98 us |
-| wake_over_peak, as wake_over (project) | wakeup_phase | 10 mV or less | 0.29 / 0.31 mV | 0.18 / 0.28 mV | 0.30 / 0.34 mV |
-| wake_under_peak, as wake_under (project) | wakeup_phase | -10 mV or more | -0.06 / -0.08 mV | -0.11 / -0.10 mV | -0.06 / -0.05 mV |
-| wake_margin_peak, as wake_margin (project) | wakeup_phase | 0.5 us or more | 2.43 / 2.74 us | 1.59 / 2.91 us | 2.76 / 2.49 us |
-| restart_over after a second release, 20 / 150 mV (project) | restart | 10 mV or less | 0.31 / 0.20 mV | 0.28 / 0.23 mV | 0.34 / 0.20 mV |
-| restart_under, 20 / 150 mV (project) | restart | -10 mV or more | -0.07 / -0.07 mV | -0.08 / -0.08 mV | -0.16 / -0.06 mV |
-| restart_time, 20 / 150 mV (project) | restart | 10 us or less | 5.67 / 5.51 us | 6.39 / 6.21 us | 4.84 / 4.70 us |
-| restart_margin, 20 / 150 mV (project) | restart | 0.5 us or more | 3.49 / 2.51 us | 3.77 / 1.62 us | 3.00 / 2.84 us |
-| pd_current_weak, PD at 0.8 VDD (project) | powerdown_weak | 200 nA or less | | | 71.6 nA |
-| model_e_fw, the model's standing-current error at FW (project) | model | within 0.05 mV | 0.00005 mV | | |
-| model_hp_mean / model_hn_mean at 20 mV, model less transistors (project) | model | within 0.5 points | -0.07 / 0.08 | | |
+| ccii_pm_peak, IN at VCM +- 150 mV (project) | loop | 55 deg or more | 70.9 deg | 72.0 deg | 69.8 deg |
+| wake_time at 20 / 150 mV (project) | wakeup | 10 us or less | 4.55 / 4.54 us | 5.21 / 5.20 us | 3.87 / 3.85 us |
+| wake_over, FW above its settled waveform, 20 / 150 mV (project) | wakeup | 10 mV or less | 0.06 / 0.05 mV | 0.07 / 0.04 mV | 0.08 / 0.15 mV |
+| wake_under, lowest FW - VCM, 20 / 150 mV (project) | wakeup | -10 mV or more | -0.38 / -0.12 mV | -0.08 / -0.08 mV | -0.49 / -0.12 mV |
+| wake_margin, conveyor settled to first step, 20 / 150 mV (project) | wakeup | 0.5 us or more | 3.00 / 2.52 us | 3.07 / 1.98 us | 2.42 / 2.42 us |
+| wake_time_peak, released at the positive / negative peak, 150 mV (project) | wakeup_phase | 10 us or less | 4.51 / 4.52 us | 5.12 / 5.10 us | 3.84 / 3.85 us |
+| wake_over_peak, as wake_over (project) | wakeup_phase | 10 mV or less | 0.05 / 0.07 mV | 0.10 / 0.09 mV | 0.07 / 0.08 mV |
+| wake_under_peak, as wake_under (project) | wakeup_phase | -10 mV or more | -0.12 / -0.12 mV | -0.08 / -0.08 mV | -0.12 / -0.12 mV |
+| wake_margin_peak, as wake_margin (project) | wakeup_phase | 0.5 us or more | 2.18 / 2.49 us | 1.90 / 2.62 us | 2.33 / 2.51 us |
+| restart_over after a second release, 20 / 150 mV (project) | restart | 10 mV or less | 0.07 / 0.05 mV | 0.06 / 0.04 mV | 0.08 / 0.11 mV |
+| restart_under, 20 / 150 mV (project) | restart | -10 mV or more | -0.12 / -0.12 mV | -0.08 / -0.08 mV | -0.12 / -0.12 mV |
+| restart_time, 20 / 150 mV (project) | restart | 10 us or less | 4.55 / 4.54 us | 5.21 / 5.19 us | 3.85 / 3.83 us |
+| restart_margin, 20 / 150 mV (project) | restart | 0.5 us or more | 3.04 / 2.28 us | 3.13 / 1.90 us | 2.38 / 2.42 us |
+| pd_current_weak, PD at 0.8 VDD (project) | powerdown_weak | 200 nA or less | | | 72.3 nA |
+| model_e_fw, the model's standing-current error at FW (project) | model | within 0.05 mV | -0.00007 mV | | |
+| model_hp_mean / model_hn_mean at 20 mV, model less transistors (project) | model | within 0.5 points | -0.08 / 0.09 | | |
 | model_hp_mean / model_hn_mean at 150 mV, model less transistors (project) | model | within 0.5 points | -0.03 / 0.07 | | |
-| model_wake, the model's wake-up less the transistors' (project) | model | 0 to 0.5 us | 0.21 us | | |
-| model_fw_fast at 500 kHz, fitted / model_fw_low at 1 mV (project) | model | within 0.5 points | -0.00003 / -0.21 | | |
+| model_wake, the model's wake-up less the transistors' (project) | model | 0 to 0.5 us | 0.22 us | | |
+| model_fw_fast at 500 kHz, fitted / model_fw_low at 1 mV (project) | model | within 0.5 points | -0.00005 / -0.22 | | |
 | trim_range_down, gain fall at 1000 (project) | trim | 3.0% or more | 3.20% | 3.15% | 3.25% |
 | trim_range_up, gain rise at 0111 (project) | trim | 2.6% or more | 2.80% | 2.76% | 2.84% |
 | trim_step, the step farthest from 0.4%, in steps (project) | trim | 0.5 to 1.5 | 1.001 | 0.986 | 1.015 |
-| fw_trimmed, FW mean error at 150 mV after each sample's code, 30 samples (project) | trim_search | within 0.5% | -0.34% to 0.33% | | |
+| fw_trimmed, FW mean error at 150 mV after each sample's code, 30 samples (project) | trim_search | within 0.5% | -0.42% to 0.36% | | |
 | fw_gain, the bank's FW current gain error (mirror bank) | bank | within 1% | 0.03% | -0.13% | 0.01% |
+| fw_mean_macro, FW mean error at 100 mV on the whole macro's extraction (top cell) | rectify | within 3% | -0.20% | -0.24% | -0.17% |
 
-The drawn mirror bank is 52,080 um2 (142.6 um by 365.2 um) and carries
-4,179 fF of wiring capacitance, and it passes the kit's DRC and LVS
-(`signoff run signoff/mirror_bank.toml`, SIGNOFF PASS). Every binding row of
-the rectifier configuration is met, so it ends SIGNOFF PASS, with one
-stretch row missed. The six planted faults are caught: cancel_sink by
-function_typical, the same slip (cancel_sink_model) by the model's
-standing-current error model_e_fw, early_release by wake_margin,
-startup_gate by startup, tree_swap by trim_step, and layout_fingers by LVS.
+The whole macro is drawn, 272.8 um by 523.0 um. Each leaf passes the kit's
+DRC and LVS and its own row, and the top cell passes DRC, LVS against the
+macro's CDL netlist, its LEF check and the FW mean error at 100 mV on the
+whole macro's extraction (-0.20%, -0.24% and -0.17% at tt, slow and fast);
+all six configurations end SIGNOFF PASS. The table gives the leaves.
+
+| Cell | Size | Wiring | Own row, worst corner |
+|---|---|---|---|
+| bias | 130.2 x 122.0 um | 900 fF | bias_settle_us 1.91 us (tt), 3 us or less |
+| ccii | 142.6 x 202.5 um | 1,782 fF | ccii_pm_alone 76.3 deg (fast), 55 deg or more |
+| mirror_bank | 120.2 x 286.5 um (34,450 um2) | 3,262 fF | fw_gain -0.13% (slow), within 1% |
+| resistor_bank | 110.5 x 180.5 um | 1,885 fF | load_ratio 0.167% (fast, 30 samples a corner), 0.2% or less |
+
+The mirror bank was compacted from 52,080 um2 with every group's centroid
+kept (design notes section 9.4). Every binding row of the rectifier
+configuration is met, with one stretch row missed. The seven planted faults
+are caught: cancel_sink by function_typical, the same slip
+(cancel_sink_model) by the model's standing-current error model_e_fw,
+early_release by wake_margin, startup_gate by startup, tree_swap by
+trim_step, layout_fingers by LVS, and slot_swap, two mirror units of
+different groups in each other's slots, by the bank's centroid check
+(`make centroids`), since it passes DRC, LVS and every row.
 Five deliberate breaks of the model's characterisation are caught by the
 model's tests (`tests/run_model_breaks.sh`, outside CI).
 
 The FW gain trim (TRIM3 to TRIM0) moves the FW gain in mean steps of 0.394%
 to 0.406%, over at least -3.15% to +2.76% at every corner, and over 30 mismatch samples
-at tt it takes the FW mean error at 150 mV from -1.54% to 1.24% untrimmed to
--0.34% to 0.33% with each sample's best code (the sign-off run, with the
-mirror bank extracted and the other cells from their schematics; datasheet
-section 6). Tied to
+at tt it takes the FW mean error at 150 mV to -0.42% to 0.36% with each
+sample's best code (the sign-off run; datasheet section 6). Tied to
 VSS, TRIM gives the untrimmed macro, which every other row judges.
 
-The stretch row fw_mean_mismatch is missed. At 20 mV the FW mean is
-12.7 mV, and the standing-current residue alone has a sigma of 19.3 nA at
-FW, or 0.19 mV and 1.5% of that mean (`signoff sim bench/crossings.toml
-residue --corner tt --samples 30`, extracted bank). The design notes
+The stretch row fw_mean_mismatch is missed, at -5.45% to 5.43%. At 20 mV
+the FW mean is 12.7 mV, and the standing-current residue alone had a sigma
+of 19.3 nA at FW, or 0.19 mV and 1.5% of that mean (`signoff sim
+bench/crossings.toml residue --corner tt --samples 30`, extracted bank,
+before the other leaves were drawn). The design notes
 (section 3.5) give its contributors. The specification holds the FW mean on
 nominal devices, where every corner is met with margin.
 
@@ -129,24 +142,28 @@ slightly above VCM at zero input, more than the systematic offset takes
 away. After PD falls the outputs are held at VCM until the mirror bank's
 lines and mirrors are sensed at their levels and a delay timed by the Io
 chain has covered the conveyor's settling, so FW joins its settled waveform
-4.0 to 6.4 us after the release without an excursion, whether PD falls at a
+3.8 to 5.2 us after the release without an excursion, whether PD falls at a
 zero crossing or at either peak of the input (datasheet section 5, design
 notes sections 3.10 and 3.14). Some operating points of the loop, offset,
 rectify and trim benches are still found only through ngspice's transient
 fallback, which signoff notes. `signoff/pending` holds the missed stretch
-row and the cells that are not drawn yet. The corner crossings were run
-again with the trim in (`make crossings`); every row is met at every
-crossing at its own level (design notes section 6).
+row and the FW mirror units' headroom at slow, which no row judges. The
+corner crossings were last run with the trim in, before the leaves were
+drawn (`make crossings`), and every row was met at every crossing at its
+own level (design notes section 6). They were not run on the drawn macro.
 
-The sign-off, `.ci/run` on a clean clone with an empty HOME, took 25.1
-minutes and 133.5 core-minutes of CPU (user plus system, `/usr/bin/time`) on
-8 cores. The longest parts, in minutes of run time summed over their runs
-(each run holds one core), were the trim search (30 samples of two
-transients, 22 minutes), the rectify bench (39 runs, 19 minutes), the
-offset bench (90 samples, 17 minutes), the three wake-up benches (wakeup,
-wakeup_phase and restart, 6 runs each, 10 to 12 minutes each), the
-early_release fault (six wake-up runs, 9 minutes), the startup bench
-(6 runs, 8 minutes) and the model bench (two runs, 7 minutes).
+The sign-off, `.ci/run` on a clean clone with an empty HOME, took 24.7
+minutes and 138.5 core-minutes of CPU (user plus system, `/usr/bin/time`) on
+8 cores. The longest parts, in core-minutes summed over their runs (each
+run holds one core), were the trim search (30 samples of two transients,
+29.3), the rectify bench (39 runs, 16.6), the offset bench (90 samples,
+13.5), the startup bench (6 runs, 11.4), the three wake-up benches (wakeup,
+wakeup_phase and restart, 6 runs each, 9.2 to 10.5 each), the model bench
+(two runs, 8.5), and the early_release and startup_gate faults (six runs
+each, 7.9 and 5.5). The early_release fault's runs follow one another,
+so it sets the end of the run. Most benches solve with KLU, which is three
+times faster than ngspice's default solver on the four extracted leaves
+(design notes section 9.6).
 
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
