@@ -562,16 +562,17 @@ slow, the conveyor settles last, because the PMOS steering replica's gate
 must first slew about 1 V on the Io chain's current, and the delay that
 runs from that same current keeps the first step 1.90 us behind it.
 
-FW never exceeds its settled waveform by more than 0.2 mV. Before the holds
-open it stays within a few mV of VCM: in the release curve of section 4,
-made before the leaves were drawn, at most 1.3 mV below while the FW
-cancellation sinks run ahead of the mirrors, and up to about 10 mV above at
-a 150 mV peak while the mirror currents flow through the holds. A continuous-time envelope filter after the macro
-therefore sees no pulse, and a sampling converter can use the outputs from
-the wake-up time on. A PD pulse during a wake starts the sequence again.
-With PD raised 1 us after a release and released again 2 us later, the
-outputs after the second release meet the same limits as after a single
-release at every corner (restart rows), with a margin of 1.90 us or more.
+In the wakeup runs on the four extracted leaves, FW exceeds its settled
+waveform by no more than the table gives. On the whole macro's extraction, a
+short glitch at PD's fall takes it further above. Before the holds open, FW
+is held near VCM but not at it. The mirror currents through the holds raise
+it, further at a larger input than the release curve of section 4 shows,
+because that curve was made before the leaves were drawn. The outputs are
+meant to be used from the wake-up time on. A PD pulse during a wake starts
+the sequence again. With PD raised 1 us after a release and released again
+2 us later, the outputs after the second release meet the same limits as
+after a single release at every corner (restart rows), with a margin of
+1.90 us or more.
 
 6. Gain trim
 ============

@@ -19,7 +19,7 @@ transistor cut added the cases numbered B1 to B5. The plan's sections on the
 wake-up, the gain trim and the drawn macro were reviewed in the same way
 (cases W1, W2, H1 and T1), and the review of the built circuit, model and
 drawn mirror bank added the cases M1 to M6, L1 to L3 and C1. The review of
-the wake-up sequence added the cases V1 to V5. H1 and L3 are covered by the
+the wake-up sequence added the cases V1 to V6. H1 and L3 are covered by the
 drawn macro.
 
 2. Findings
@@ -337,3 +337,10 @@ column are in ``signoff/rectifier.toml`` and its locked limits.
        without dropping a row, corner or sample, and the README names the
        longest runs.
      - the time of ``.ci/run`` on a clean clone (README, section 1)
+   * - V6
+     - Datasheet section 5 bounded FW during the wake-up by the leaves' runs
+       and an older release curve; on the whole macro's extraction FW
+       exceeds both.
+     - medium
+     - Section 5 states only what the project's runs show.
+     - datasheet, section 5
