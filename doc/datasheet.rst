@@ -1015,5 +1015,6 @@ model's tests.
 
 ``signoff/pending`` lists what is still open, and CI prints it. It holds
 the stretch row fw_mean_mismatch, missed at -5.45% to 5.43% against 3%
-(section 3.1), and the headroom of the FW mirror units at slow, which no row
-judges (design notes, section 8.1).
+(section 3.1), the headroom of the FW mirror units at slow, which no row
+judges (design notes, section 8.1), and the macro's Liberty view, whose
+corners are locked but which is not built.
