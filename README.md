@@ -166,6 +166,16 @@ so it sets the end of the run. Most benches solve with KLU, which is three
 times faster than ngspice's default solver on the four extracted leaves
 (design notes section 9.6).
 
+The same benches took 36.0 minutes and 196.3 core-minutes in `.ci/run` on a
+clean clone of commit 5f0b060, with an empty HOME, on 8 cores. That is over
+the 30 minutes to which the sign-off is held. No bench or circuit changed
+between the two runs, and every bench took longer, in each run's wall time
+summed over the bench: the trim search took 45.6 core-minutes, the rectify
+bench 20.2, the offset bench 16.7, the startup bench 15.4, the restart,
+wakeup and wakeup_phase benches 14.4, 13.2 and 12.8, and the model bench
+11.0. At that rate a 2-core host needs about 100 minutes, near CI's limit of
+120. `signoff/pending` lists the miss.
+
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
 The plot is made by `make demo` from the schematic at tt, 3.3 V, 27 C and
