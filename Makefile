@@ -142,7 +142,7 @@ doc/plots/sweep.png: $(SWEEP_DATA) $(CURVE_PLOT)
 # Demo: the rectify bench at typical, 100 mV peak
 # ----------------------------------------------------------------------
 
-demo: doc/plots/rectify_tt.png
+demo: $(DEMO)/rectify_tt.png
 
 $(DEMO)/rectify.dat: bench/rectify.sp bench/measure/rectify.inc $(foreach cell,$(CELLS) rectifier,netlist/$(cell).spice)
 	scripts/demo.sh $(DEMO)
@@ -151,8 +151,13 @@ $(DEMO)/venv/bin/python:
 	$(PYTHON) -m venv $(DEMO)/venv
 	$(DEMO)/venv/bin/pip install -q matplotlib numpy
 
-doc/plots/rectify_tt.png: $(DEMO)/rectify.dat scripts/plot_demo.py $(DEMO)/venv/bin/python
+$(DEMO)/rectify_tt.png: $(DEMO)/rectify.dat scripts/plot_demo.py $(DEMO)/venv/bin/python
 	$(DEMO)/venv/bin/python scripts/plot_demo.py $< $@
+
+# The committed plot is taken from the demo only when asked for by name,
+# so that a demo run leaves the checkout as it was.
+doc/plots/rectify_tt.png: $(DEMO)/rectify_tt.png
+	cp $< $@
 
 # ----------------------------------------------------------------------
 # Sign-off, whole, on every configuration

@@ -685,6 +685,18 @@ excursions within 0.05 mV, and a wake-up run took about 90 s instead of
 120 s. The sign-off then took 24.7 minutes and 138.5 core-minutes on 8
 cores (README section 1).
 
+4.14 Demo plot drawn empty
+--------------------------
+
+After the rectify bench was cut to end at 41 us, ``make demo`` still drew
+its axes from 60 to 100 us, so the plot showed no trace, and nothing
+failed. The committed plot came from a longer run before that. The plot now
+takes the last whole period of the data after the first one, the bench's
+own window, and stops with an error where the run ends before a second
+whole period or a trace has no finite sample in that window. The demo
+writes its plot to ``build/demo``, and the committed plot is copied from it
+only by its own make target, so a demo run leaves the checkout unchanged.
+
 5. Departures from the plan
 ===========================
 

@@ -4,7 +4,8 @@
 # Plots the demo waveform as a small PNG
 # ----------------------------------------------------------------------
 # Reads the wrdata file of scripts/demo.sh (time and value pairs for IN,
-# VCM, HP, HN and FW) and plots each against VCM in mV.
+# VCM, HP, HN and FW) and plots each against VCM in mV over the last whole
+# period of the 50 kHz input, after the first period left for settling.
 
 import sys
 
@@ -14,6 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
+PERIOD_US = 20.0
+
 
 def main(data_path, png_path):
     data = numpy.loadtxt(data_path)
@@ -21,18 +24,29 @@ def main(data_path, png_path):
         raise SystemExit(f"plot_demo: {data_path} has not the five traces expected")
     time = data[:, 0] * 1e6
     common = data[:, 3]
+
+    # last whole period, never the first
+    end = numpy.floor(time[-1] / PERIOD_US + 1e-6) * PERIOD_US
+    start = end - PERIOD_US
+    if start < PERIOD_US:
+        raise SystemExit(f"plot_demo: {data_path} ends at {time[-1]:.1f} us, before a second whole period")
+    window = (time >= start) & (time <= end)
+
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     traces = ((1, "IN", ":"), (9, "FW", "-"), (5, "HP", "--"), (7, "HN", "--"))
     for column, name, style in traces:
-        axes.plot(time, (data[:, column] - common) * 1e3, style, label=name, linewidth=1.2)
-    axes.set_xlim(60, 100)
+        trace = (data[window, column] - common[window]) * 1e3
+        if trace.size < 2 or not numpy.all(numpy.isfinite(trace)):
+            raise SystemExit(f"plot_demo: {name} has no finite samples from {start:.0f} to {end:.0f} us")
+        axes.plot(time[window], trace, style, label=name, linewidth=1.2)
+    axes.set_xlim(start, end)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("against VCM (mV)")
     axes.set_title("Schematic, tt 3.3 V 27 C, 100 mV peak at 50 kHz (make demo)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8, ncol=4)
     figure.tight_layout()
-    figure.savefig(png_path)
+    figure.savefig(png_path, metadata={"Software": None})
 
 
 if __name__ == "__main__":

@@ -178,8 +178,9 @@ wakeup and wakeup_phase benches 14.4, 13.2 and 12.8, and the model bench
 
 ![FW, HP and HN against IN at tt](doc/plots/rectify_tt.png)
 
-The plot is made by `make demo` from the schematic at tt, 3.3 V, 27 C and
-100 mV peak.
+The plot is made by `make doc/plots/rectify_tt.png`, which runs `make demo`,
+from the schematic at tt, 3.3 V, 27 C and 100 mV peak, over the second
+period of the input, the rectify bench's window.
 
 ![Macro layout](doc/plots/rectifier.png)
 
@@ -259,7 +260,7 @@ SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 | `make crossings` | the shortest bench of each block at the eight corner crossings, outside CI (about 15 minutes) |
 | `make curves` | the datasheet's curves and model sweeps at tt, outside CI (the model sweep alone took 9 minutes) |
 | `make model-params` | the model bench at tt, slow and fast at 20 and 150 mV, and the trim bench at each corner, and the per-corner parameter files, outside CI (about 15 minutes) |
-| `make demo` | the rectify bench at tt and 100 mV peak, plotted to doc/plots/rectify_tt.png |
+| `make demo` | the rectify bench at tt and 100 mV peak, plotted to build/demo/rectify_tt.png; `make doc/plots/rectify_tt.png` copies it into the documents |
 | `make doc/plots/rectifier.png`, `make doc/plots/mirror_bank.png` | the layout plots |
 | `.ci/run` | what CI runs: `make check`, `make layout`, the pending list, then `signoff run` on every configuration |
 
