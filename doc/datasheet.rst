@@ -1013,8 +1013,5 @@ T_WAKE, HP and HN swapped, no PD hold) are applied to copies by
 ``tests/run_model_breaks.sh``, outside CI, and each is caught by the
 model's tests.
 
-``signoff/pending`` lists what is still open, and CI prints it. It holds
-the stretch row fw_mean_mismatch, missed at -5.45% to 5.43% against 3%
-(section 3.1), the headroom of the FW mirror units at slow, which no row
-judges (design notes, section 8.1), and the macro's Liberty view, whose
-corners are locked but which is not built.
+``signoff/pending`` lists what is still open, each item with its reason,
+and CI prints it.

@@ -146,12 +146,11 @@ chain has covered the conveyor's settling, so FW joins its settled waveform
 zero crossing or at either peak of the input (datasheet section 5, design
 notes sections 3.10 and 3.14). Some operating points of the loop, offset,
 rectify and trim benches are still found only through ngspice's transient
-fallback, which signoff notes. `signoff/pending` holds the missed stretch
-row, the FW mirror units' headroom at slow, which no row judges, and the
-macro's Liberty view, whose corners are locked but which is not built. The
-corner crossings were last run with the trim in, before the leaves were
-drawn (`make crossings`), and every row was met at every crossing at its
-own level (design notes section 6). They were not run on the drawn macro.
+fallback, which signoff notes. `signoff/pending` lists what is open, each
+item with its reason. The corner crossings were last run with the trim in,
+before the leaves were drawn (`make crossings`), and every row was met at
+every crossing at its own level (design notes section 6). They were not run
+on the drawn macro.
 
 The sign-off, `.ci/run` on a clean clone with an empty HOME, took 24.7
 minutes and 138.5 core-minutes of CPU (user plus system, `/usr/bin/time`) on
